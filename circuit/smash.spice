@@ -1,0 +1,37 @@
+.include bias.spice
+.include loop1.spice
+.include loop2.spice
+.include quantizer.spice
+.include dem.spice
+
+.subckt smash vdd vss inp inn clk rst_n ibias vcm d1_hi d1_lo d2_hi d2_lo
+
+* BIAS
+Xbias vdd vss ibias vcm ib_op1 ib_ota2 ib_q1 ib_q2 vbp_dac vbn_dac bias
+
+* FIRST LOOP
+Xloop1 vdd vss inp inn u1p u1n a_hi a_lo b_hi b_lo vcm ib_op1 vbp_dac vbn_dac loop1
+Xq1 vdd vss clk_q u1p u1n vcm ib_q1 q1_hi q1_lo quantizer
+
+* SECOND LOOP
+Xloop2 vdd vss u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm ib_ota2 loop2
+Xq2 vdd vss clk_q u2p u2n vcm ib_q2 q2_hi q2_lo quantizer
+
+* CODES
+Xdem vdd vss clk_d rst_n q1_hi q1_lo q2_hi q2_lo a_hi a_lo b_hi b_lo e_hi e_lo c_hi c_lo
++ d1_hi d1_lo d2_hi d2_lo dem
+
+* CLOCK BUFFERS
+Xclock_in clk_in clk vdd vss sg13g2_buf_1
+Xclock_q clk_q clk_in vdd vss sg13g2_buf_2
+Xclock_d clk_d clk_in vdd vss sg13g2_buf_2
+
+* WIRE LOADS
+Cwu1p u1p vss 30f
+Cwu1n u1n vss 30f
+Cwu2p u2p vss 20f
+Cwu2n u2n vss 20f
+Cwclkq clk_q vss 25f
+Cwclkd clk_d vss 25f
+Cwvcm vcm vss 40f
+.ends smash
