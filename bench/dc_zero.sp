@@ -1,10 +1,10 @@
 SMASH modulator, zero input, weighted mean over 400 cycles after 50
 .include rig.sp
 .include source_sine.sp
-.param cycles=455
+.param cycles=481
 
 .save v(d1_hi) v(d1_lo) v(d2_hi) v(d2_lo)
-.tran {ts} {(cycles+1)*ts}
+.tran {ts} {(cycles+1)*ts} 0 20n uic
 
 .control
 run

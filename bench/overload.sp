@@ -1,6 +1,6 @@
 SMASH modulator, 1.2 times full scale for 100 cycles, then zero
 .include rig.sp
-.param cycles=305 step_at={(reset_cycles+100)*ts}
+.param cycles=331 step_at={(reset_cycles+100)*ts}
 
 * OVERLOAD INPUT THROUGH 10 KOHM PER LEG
 Vinp inp_source 0 PWL(0 {vdd/2+0.3} {step_at} {vdd/2+0.3} {step_at+20n} {vdd/2})
@@ -9,7 +9,7 @@ Rsourcep inp_source inp 10k
 Rsourcen inn_source inn 10k
 
 .save v(d1_hi) v(d1_lo) v(d2_hi) v(d2_lo) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
-.tran {ts} {(cycles+1)*ts}
+.tran {ts} {(cycles+1)*ts} 0 20n uic
 
 .control
 run

@@ -1,18 +1,22 @@
 * MODULATOR RIG
 .param ts=488.28125n
-.param vin_dc=0 vin_amp=0 fin=2400 reset_cycles=4
+.param vin_dc=0 vin_amp=0 fin=2400 reset_cycles=30
 .include ../circuit/smash.spice
 
 * SUPPLY AND BIAS
-Vdd vdd_source 0 {vdd}
-Rsupply vdd_source vdd 2
+* Runs start with every node at zero (uic) and ramp the supply, because the
+* operating point of the clocked loops does not converge.
+Vdd vdd 0 PWL(0 0 1u {vdd})
 Vss vss 0 0
 Ibias vdd ibias 5u
 
 * CLOCK AND RESET
-* Rising edge a quarter clock after each sample instant k*ts, so the codes that
-* change on the falling edge are sampled half a clock after they settle.
-Vclock clock_source 0 PULSE(0 {vdd} {ts/4} 1n 1n {ts/2-1n} {ts})
+* rst_n holds the codes at zero until the bias and common-mode loops have
+* settled (11 us at typical in the startup bench). The clock starts once the
+* supply is up. Its rising edge comes a quarter clock
+* after each sample instant k*ts, so the codes that change on the falling edge
+* are sampled half a clock after they settle.
+Vclock clock_source 0 PULSE(0 {vdd} {4.25*ts} 1n 1n {ts/2-1n} {ts})
 Rclock clock_source clk 50
 Vreset reset_source 0 PWL(0 0 {reset_cycles*ts} 0 {reset_cycles*ts+1n} {vdd})
 Rreset reset_source rst_n 1k

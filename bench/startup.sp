@@ -5,15 +5,16 @@ SMASH modulator, supply ramp with ibias applied
 * SUPPLY RAMP AND BIAS
 * The DC value serves the operating point that gives each node its intended level,
 * the ramp serves the transient.
-Vdd vdd_source 0 DC {vdd} PWL(0 0 {tramp} {vdd})
-Rsupply vdd_source vdd 2
+Vdd vdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
 Vss vss 0 0
 Ibias vdd ibias 5u
 
 * CLOCK, RESET AND INPUT
-Vclock clock_source 0 PULSE(0 {vdd} {ts/4} 1n 1n {ts/2-1n} {ts})
+* The clock stays low and rst_n holds the codes at zero, so only the bias and
+* common-mode loops act during the ramp.
+Vclock clock_source 0 0
 Rclock clock_source clk 50
-Vreset reset_source 0 PWL(0 0 10u 0 10.001u {vdd})
+Vreset reset_source 0 0
 Rreset reset_source rst_n 1k
 Vinp inp_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2})
 Vinn inn_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2})
@@ -34,7 +35,7 @@ op
 set wr_singlescale
 set wr_vecnames
 wrdata operating.txt vcm xdut.ib_op1 xdut.ib_ota2 xdut.ib_q1 xdut.ib_q2 xdut.vbp_dac xdut.vbn_dac
-tran 20n 30u
+tran 20n 30u 0 20n
 wrdata startup.txt vcm xdut.ib_op1 xdut.ib_ota2 xdut.ib_q1 xdut.ib_q2 xdut.vbp_dac xdut.vbn_dac xdut.u1p xdut.u1n xdut.u2p xdut.u2n
 .endc
 .end

@@ -7,7 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TS = 488.28125e-9
-RESET_CYCLES = 4
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+RESET_CYCLES = 30
 FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|undefined parameter|could not find", re.I | re.M)
 
@@ -16,18 +17,21 @@ class RunError(RuntimeError):
     pass
 
 
-def deck(title, folder, params, cycles):
+def deck(title, folder, params, cycles, extra=()):
     """A transient of the modulator rig that writes one sample of each code bit a clock."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     lines = [
         title,
         f'.include "{header}"',
         f'.include "{netlist}"',
+        # Standard cells of the unlisted blocks (quantizer, smash), which the netlist leaves out.
+        f'.include "{STDCELLS}"',
         f'.include "{ROOT / "bench" / "rig.sp"}"',
         f'.include "{ROOT / "bench" / "source_sine.sp"}"',
         *(f".param {name}={value}" for name, value in params.items()),
+        *extra,
         ".save v(d1_hi) v(d1_lo) v(d2_hi) v(d2_lo)",
-        f".tran {TS:.8g} {(cycles + 1) * TS:.8g}",
+        f".tran {TS:.8g} {(cycles + 1) * TS:.8g} 0 20n uic",
         ".control",
         "run",
         "linearize v(d1_hi) v(d1_lo) v(d2_hi) v(d2_lo)",

@@ -23,6 +23,16 @@ def measure(path, vdd):
     return total, spectrum.analyse(total, TONE_BIN, BAND_BINS)
 
 
+def read_sum(path):
+    try:
+        total = np.loadtxt(path, dtype=float, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise codes.CodeFileError(f"{path}: {error}") from None
+    if len(total) != RECORD or not np.all(np.isin(total, (-2, -1, 0, 1, 2))):
+        raise codes.CodeFileError(f"{path}: not {RECORD} codes from -2 to 2")
+    return total
+
+
 def plot(total, figures, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -53,11 +63,16 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None)
     parser.add_argument("--corner", help="take vdd from this corner of the locked limits")
     parser.add_argument("--plot", help="write the spectrum to this PNG")
+    parser.add_argument("--sum", action="store_true", help="the file holds D1+D2, one code a line (the sine_split bench)")
     args = parser.parse_args(argv)
     path = Path(args.codes or Path(os.environ.get("SIGNOFF_DIR", ".")) / "codes.txt")
-    vdd = args.vdd if args.vdd is not None else corner_vdd(args.corner) if args.corner else float(os.environ["SIGNOFF_VDD"])
+    vdd = args.vdd if args.vdd is not None else corner_vdd(args.corner) if args.corner else float(os.environ.get("SIGNOFF_VDD", "nan"))
     try:
-        total, figures = measure(path, vdd)
+        if args.sum:
+            total = read_sum(path)
+            figures = spectrum.analyse(total, TONE_BIN, BAND_BINS)
+        else:
+            total, figures = measure(path, vdd)
     except (codes.CodeFileError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

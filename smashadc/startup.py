@@ -1,6 +1,7 @@
 """Post-processing of the startup bench: settling of every bias and common-mode node to its intended level."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,13 +10,16 @@ import numpy as np
 from . import codes
 
 BAND = 0.05         # settled within 5% of the intended level
-RESET_RELEASE = 10e-6
 PAIRS = {"u1_cm": ("xdut.u1p", "xdut.u1n"), "u2_cm": ("xdut.u2p", "xdut.u2n")}
+
+
+def bare(key):
+    return re.sub(r"^v\((.*)\)$", r"\1", key)
 
 
 def column(table, name):
     for key, value in table.items():
-        if key.strip("v()") == name:
+        if bare(key) == name:
             return value
     raise codes.CodeFileError(f"no column for {name}")
 
@@ -32,7 +36,7 @@ def measure(folder, vdd):
     operating = codes.read_table(folder / "operating.txt")
     ramp = codes.read_table(folder / "startup.txt")
     time = column(ramp, "time")
-    intended = {name.strip("v()"): value[0] for name, value in operating.items() if name != "time"}
+    intended = {bare(name): value[0] for name, value in operating.items() if name != "time"}
     waves = {name: column(ramp, name) for name in intended}
     for name, (plus, minus) in PAIRS.items():
         # Common-mode loops aim at vcm, which is vdd/2 by construction.

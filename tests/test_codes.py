@@ -38,3 +38,11 @@ def test_sine_post_exits_nonzero_on_a_garbled_file(capsys):
 
 def test_sine_post_refuses_a_short_record():
     assert sine.main([str(CASES / "codes_good.txt"), "--vdd", "1.2"]) == 1
+
+
+def test_sum_file_must_hold_a_whole_record(tmp_path):
+    path = tmp_path / "total.txt"
+    path.write_text("1\n0\n-1\n")
+    assert sine.main([str(path), "--sum"]) == 1
+    path.write_text("\n".join(["3"] * sine.RECORD))
+    assert sine.main([str(path), "--sum"]) == 1

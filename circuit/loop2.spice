@@ -1,0 +1,68 @@
+.include ota2.spice
+.include dac_cell.spice
+
+.subckt loop2 vdd vss u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm bias
+
+* E1 DELAY AND INPUT RESISTORS
+* I2 is 0.275 uA. The DAC bias lines are set for 0.25 uA per element, and the cells deliver
+* 10% more at typical because their elements sit at the summing-node voltage.
+* Each leg is Rd into the delay node, Cd across the legs, then Re into the virtual ground.
+* Unit scale: U1 of 0.2 V drives 0.1 V / (Rd + Re) = I2 per leg.
+* Delay: tau_d = (Rd || Re) * 2 * Cd = 90.9k * 2.68 pF = 244 ns = Ts/2.
+XRdp u1p dp vss rppd w=0.5u l=353.8u  $ Rd 181.8k, Rd + Re = 0.1 V / I2
+XRdn u1n dn vss rppd w=0.5u l=353.8u  $ Rd 181.8k
+XRep dp suma vss rppd w=0.5u l=353.8u  $ Re 181.8k, Rd = Re gives the smallest Cd
+XRen dn sumb vss rppd w=0.5u l=353.8u  $ Re 181.8k
+XCd1 dp dn cap_cmim w=20.62u l=20.62u  $ 0.64 pF, the pair gives 1.28 pF, 1.34 pF less the resistor capacitance
+XCd2 dn dp cap_cmim w=20.62u l=20.62u  $ other half, plates swapped for symmetry
+
+* INTEGRATOR
+* k2: 2 * I2 * Ts / C2 = 0.075 V, a2: 2 * I2 * Rz2 = 0.1125 V, Rz2 * C2 = 1.5 Ts.
+* The OTA needs 2 * I2 / gm (about 8 mV) across its inputs to deliver the feedback current,
+* which pushes a share of each DAC pulse into Re. Half of that charge leaves through Rd and
+* is lost. C2 is therefore 7.5% below and Rz2 17% above the bare equations, trimmed in the
+* transient bench at typical.
+XRzp suma midp vss rppd w=0.5u l=467.7u  $ Rz2 240k against 204.5k bare
+XRzn sumb midn vss rppd w=0.5u l=467.7u  $ Rz2 240k
+XC2p midp u2n cap_cmim w=46.91u l=46.91u  $ C2 3.31 pF against 3.58 pF bare
+XC2n midn u2p cap_cmim w=46.91u l=46.91u  $ C2 3.31 pF
+XCzp suma midp cap_cmim w=8.11u l=8.11u  $ 100 fF lead across Rz2 against the summing node pole
+XCzn sumb midn cap_cmim w=8.11u l=8.11u  $ 100 fF, Rz2 * Cz = 22 ns
+Xota vdd vss suma sumb u2p u2n vcm bias ota2
+
+* FEEDBACK DACS
+XDACe vdd vss e_hi e_lo suma sumb vcm vbp2 vbn2 dac_cell
+XDAC2 vdd vss c_hi c_lo suma sumb vcm vbp2 vbn2 dac_cell
+
+* DAC BIAS LINES
+* The NMOS diodes are the DAC element itself, five at 0.25 uA each from one 1.25 uA unit. The PMOS
+* line is copied by two NMOS elements, which sit at about the drain voltage of the cells, so
+* the PMOS and NMOS elements carry the same current.
+XMDR xdr bias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.25 uA, unit of the ota2 reference
+XMDRC pu vcm xdr vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same cascode as the ota2 reference, equal drain voltages
+XMPU pu pu vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ PMOS unit of ota2
+XMPU2 nref pu vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.25 uA into the NMOS diodes
+XMND1 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
+XMND2 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
+XMND3 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
+XMND4 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
+XMND5 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
+XMNM1 pref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element, copies into the PMOS diodes
+XMNM2 pref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element, copies into the PMOS diodes
+XMPD1 pref pref vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ DAC PMOS element at the element current
+XMPD2 pref pref vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ DAC PMOS element at the element current
+XRbp pref vbp2 vss rppd w=0.5u l=20u  $ 10k, keeps switching kicks on the line off the diodes
+XRbn nref vbn2 vss rppd w=0.5u l=20u  $ 10k
+XCbp vbp2 vdd cap_cmim w=25.8u l=25.8u  $ 1 pF
+XCbn vbn2 vss cap_cmim w=25.8u l=25.8u  $ 1 pF
+
+* WIRE LOADS
+Cwsuma suma vss 15f
+Cwsumb sumb vss 15f
+Cwdp dp vss 10f
+Cwdn dn vss 10f
+Cwu2p u2p vss 10f
+Cwu2n u2n vss 10f
+Cwvbp2 vbp2 vss 10f
+Cwvbn2 vbn2 vss 10f
+.ends loop2

@@ -1,0 +1,37 @@
+.include comparator.spice
+
+.subckt quantizer vdd vss clk inp inn vcm iref hi lo
+
+* CLOCK BUFFER
+xclkn clkn clk vdd vss sg13g2_inv_2  $ drives xclkp at a fanout of four
+xclkp clkq clkn vdd vss sg13g2_inv_8  $ 0.5 pF of tails and kickback capacitors, edge near 0.2 ns
+
+* COMPARATORS
+xhi vdd vss clkq inp inn rtop rbot hi comparator
+xlo vdd vss clkq inn inp rtop rbot lo comparator
+
+* LADDER CURRENT
+* The ladder runs at half of iref through twice the resistance, which keeps
+* Vth = iref * 50 kOhm at half the current.
+XMdiode1 iref iref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA unit at Q1, 0.16 V overdrive
+XMdiode2 iref iref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ second unit, iref splits over two
+XMsink rbot iref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one unit, half of iref out of the ladder
+XMcopy pgate iref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one unit, feeds the PMOS diode
+XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ same current as the sink, 0.22 V overdrive
+XMsource rtop pgate vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ sources what XMsink takes, so no DC into vcm
+XCiref iref vss cap_cmim w=10u l=10u  $ 0.15 pF, quiets the mirror gate line
+
+* THRESHOLD LADDER
+XRtop rtop vcm vss rppd w=0.5u l=92u  $ 47.4 kOhm, trims the 4.6% excess of the ladder current at Q1
+XRbot vcm rbot vss rppd w=0.5u l=92u  $ 47.4 kOhm, trims the 4.6% excess of the ladder current at Q1
+XCtop rtop vss cap_cmim w=18u l=18u  $ 0.49 pF, holds kickback off the reference
+XCbot rbot vss cap_cmim w=18u l=18u  $ 0.49 pF, holds kickback off the reference
+
+* WIRE LOADS
+cwclk clkq vss 5f
+cwiref iref vss 10f
+cwtop rtop vss 5f
+cwbot rbot vss 5f
+cwhi hi vss 10f
+cwlo lo vss 10f
+.ends quantizer

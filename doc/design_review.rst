@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again by a second reading of the
+plan and the specification. The table keeps each finding that held for the plan, the fix
+that was taken, and the test or run that now covers it. A run named here is a bench of
+``signoff/smash.toml`` unless it says otherwise. "Not yet" means the covering part is not
+built, and the item is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Full scale equal to the DAC range overloads the modulator at fast_hot, where rppd is
+       10% low and the input current exceeds the DAC range.
+     - high
+     - DAC range is 1.25 times full scale (code 1.6 at full scale, Iu = 1.56 uA, C1 = 7.6 pF).
+     - ``overload`` (own row ``overload_recovery``) at every corner, ``dc_transfer`` at
+       fast_hot. The model's level sweep is not yet built.
+   * - R2
+     - Mismatch between the two first-loop DAC cells adds the clipped part of the signal
+       unshaped, which gives harmonics above about -4 dBFS.
+     - high
+     - ``dem`` assigns D1 and D2 to cells A and B with first-order mismatch shaping.
+     - ``logic`` (Icarus bench of ``rtl/dem.sv`` and its gate netlist: assignment rule,
+       A + B = D1 + D2, running sum within +-2), ``dac_match`` (own row ``dac_mismatch``
+       over 12 fixed-seed samples). The model's SNDR against mismatch is not yet built.
+   * - R3
+     - Loop 2 with a2 = 1 sits on its stability boundary, and a pole leaves the unit circle
+       at slow_cold.
+     - medium
+     - a2 = 0.75 (Rz2 * C2 = 1.5 Ts). The Q2 threshold ladder carries a copy of the bias
+       current through rppd, so a2 holds over resistor corners (second review, case 1).
+     - ``sine`` prints U2's peak against three Q2 steps (stretch row ``u2_swing``). The
+       pole check from measured Rz2, C2, I2, threshold spacing and comparator offset
+       belongs to the model, which is not yet built.
+   * - R4
+     - Small-signal benches have no DC operating point, because C1 and C2 are open at DC.
+     - high
+     - ``stb_loop1``, ``stb_loop2`` and ``noise`` close a DC servo on the bench's input
+       source and fail unless the integrator outputs sit within 50 mV of balance with the
+       key devices saturated.
+     - ``stb_loop1``, ``stb_loop2`` and ``noise`` print ``op_ok`` at every corner. The run
+       with 3 mV of added input offset is not yet made.
+   * - R5
+     - A short record cannot see HD2, because a tone in bin 1 puts HD2 inside its own
+       Hann main lobe.
+     - medium
+     - The sine tone sits on bin 3 of a 2560-sample record (2.4 kHz), so HD2 (bin 6) and
+       HD3 (bin 9) land in band clear of the tone.
+     - ``tests/test_spectrum.py``: HD2 at -60 dBc reads 60 dB or less.
+   * - R6
+     - Noise on the DAC bias lines adds coherently over all elements at code +2.
+     - high
+     - Bias-line diodes and mirrors are at least four times a DAC device. The noise bench
+       holds codes +2 and 0 and prints the worst, with the bias lines' share.
+     - ``noise`` at every corner (``input_uvrms``, ``dacbias_uvrms``).
+   * - R7
+     - A gap between DAC turn-on and turn-off loses a charge on every pulse, which follows
+       pulse density and becomes distortion.
+     - medium
+     - Each DAC cell drives its hi, lo and zero switches through equal gate depths, so
+       turn-on and turn-off match within 0.1 ns.
+     - ``dac_match`` (own row ``dac_edges``) at every corner. The model's use of the
+       charge error is not yet built.
+   * - R8
+     - The CI run did not close on the plan's count of whole-modulator runs.
+     - high
+     - Offset takes dc_transfer's zero point, power comes from the typical sine run and the
+       mismatch run has 12 samples.
+     - The cost of a whole-modulator cycle is recorded in ``doc/runtime.rst``. It is far
+       above the plan's figure, which reopens this finding.
+   * - S1
+     - The quantizer ladder divided vdd, so at slow_cold the Q2 spacing fell against a fixed
+       I2 while Rz2 and C2 rose, and loop 2 approached a pole at -1.
+     - medium
+     - Each quantizer takes a copy of the bias current (``iref``) through rppd, so its
+       thresholds track Rz2 and I2.
+     - ``stb_loop2`` and the loop-2 transient of the design notes. The model's pole check
+       with measured threshold spacing and comparator offset is not yet built.
+   * - S2
+     - The start-up row passed when a node settled in a wrong state, because it measured
+       only the time to reach each node's own final value.
+     - medium
+     - ``startup`` compares each bias node with its level from the operating point and each
+       common-mode node with vdd/2, fails on any node that ends more than 5% away, and
+       measures settling to the intended level.
+     - ``startup`` (own row ``startup_levels``) at every corner.

@@ -1,0 +1,53 @@
+#!/bin/sh
+# Usage: scripts/logic.sh   (from anywhere; results go to build/logic)
+set -eu
+cd "$(dirname "$0")/.."
+
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+MODELS=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+OUT=build/logic
+rm -rf "$OUT"
+mkdir -p "$OUT"
+
+for tool in yosys iverilog vvp python3; do
+    command -v $tool >/dev/null || { echo "logic.sh: $tool is not on PATH" >&2; exit 2; }
+done
+
+# SYNTHESIS
+scripts/synth_dem.sh "$OUT" || { echo "logic.sh: synthesis failed" >&2; exit 2; }
+
+# COMPILE
+# The kit's models make Icarus print "sorry" for ifnone timing paths, which it
+# ignores, so the compiler output goes to a log and only its status is used.
+iverilog -g2012 -o "$OUT/rtl.vvp" tests/logic/dem_tb.sv rtl/dem.sv \
+    >"$OUT/rtl_compile.log" 2>&1 || { cat "$OUT/rtl_compile.log" >&2; exit 2; }
+iverilog -g2012 -o "$OUT/gates.vvp" tests/logic/dem_tb.sv "$OUT/dem_gates.v" \
+    "$MODELS/sg13g2_stdcell.v" "$MODELS/sg13g2_udp.v" \
+    >"$OUT/gates_compile.log" 2>&1 || { grep -v "^.*: sorry: ifnone" "$OUT/gates_compile.log" >&2; exit 2; }
+
+# SIMULATION
+failures=0
+unknowns=0
+for netlist in rtl gates; do
+    vvp -n "$OUT/$netlist.vvp" >"$OUT/$netlist.log" 2>&1 || { tail "$OUT/$netlist.log" >&2; exit 2; }
+    count=$(sed -n 's/^dem_tb: failures = \([0-9][0-9]*\)$/\1/p' "$OUT/$netlist.log")
+    unknown=$(sed -n 's/^dem_tb: reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$OUT/$netlist.log")
+    if [ -z "$count" ] || [ -z "$unknown" ]; then
+        echo "logic.sh: the $netlist run printed no result" >&2
+        exit 2
+    fi
+    grep "^dem_tb: [0-9]" "$OUT/$netlist.log" | sed "s/^/$netlist: /" || true
+    failures=$((failures + count))
+    unknowns=$((unknowns + unknown))
+done
+
+# COMMITTED NETLIST
+# A stale circuit/dem.spice counts as a failure, because it is the netlist the
+# analog benches simulate.
+if ! cmp -s "$OUT/dem.spice" circuit/dem.spice; then
+    echo "circuit/dem.spice differs from a fresh synthesis of rtl/dem.sv"
+    failures=$((failures + 1))
+fi
+
+echo "failures = $failures"
+echo "reset_unknowns = $unknowns"
