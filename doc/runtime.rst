@@ -29,6 +29,9 @@ the options of ``signoff/smash.toml``.
    * - Bias, loop1 and loop2 with the codes held, 6 clocks
      - about 230 MOS
      - 0.6 s
+   * - Four kit flip-flops (sg13g2_dfrbpq_1) in a chain, 40 clocks
+     - 128 MOS
+     - 21 s, about 110 timepoints and 6 iterations a timepoint a clock
    * - Whole modulator, reset, 24 clocks
      - about 1000 MOS, 3670 equations
      - about 15 s a clock
@@ -54,10 +57,23 @@ Consequences
 Simulator settings
 ------------------
 
-Transients of this kit's standard cells stopped with "timestep too small" at clock edges
-under the default settings, under ``reltol=1e-3``, under ``reltol=5e-3`` with looser
-``abstol`` and ``vntol``, and under trapezoidal integration. The settings in
-``signoff/smash.toml`` (gear, ``reltol=1e-4``, ``trtol=1``, ``itl4=100``,
-``vntol=1e-4``, ``rshunt=1e9``) with a 20 ns step limit ran the whole modulator without a
-stop. The runs start from zero with ``uic`` and a 1 us supply ramp, because the operating
-point of the clocked loops needs source stepping and took three minutes.
+Transients of this kit's standard cells stop with "timestep too small" at clock or data
+edges. Four flip-flops alone stop under ``reltol=1e-3``. dem alone stopped under the
+default settings, ``reltol=1e-3``, ``reltol=5e-3`` with looser ``abstol`` and ``vntol``,
+trapezoidal and backward-Euler integration, and ``gmin=1e-10``, and ran 40 clocks under
+gear with ``reltol=1e-4`` and ``itl4=100``, or with KLU, at 6 s to 9 s a clock. The whole
+modulator under the settings of ``signoff/smash.toml`` (gear, ``reltol=1e-4``,
+``trtol=1``, ``itl4=100``, ``vntol=1e-4``, ``rshunt=1e9``, 20 ns step limit) ran 24
+clocks once and stopped at 17 us to 24 us in seven of eight ``sine_split`` segments. The
+stops move with the step history, not with the circuit's state, which points at the
+convergence of the kit's transistor model in ngspice rather than at a fault of the
+circuit. The block benches of CI finish under these settings.
+
+The runs start from zero with ``uic`` and a 1 us supply ramp, because the operating point
+of the clocked loops needs source stepping and took three minutes.
+
+Sign-off run
+------------
+
+``signoff run signoff/smash.toml -j 3`` took 19 minutes on this machine while eight other
+ngspice runs shared its cores, with the two planted faults taking 169 s of it.

@@ -18,6 +18,8 @@ else
 fi
 mkdir -p "$OUT"
 
+# The clock inverter drives all eleven flip-flops, so it is upsized to inv_4 for
+# a sharp edge; without a clock-tree step nothing else would size it.
 # The output ports are renamed during mapping so that the DAC ports keep the
 # register outputs and d1, d2 are the ones that get a buffer. Yosys keeps the
 # alphabetically first name of an aliased net as its driver.
@@ -35,6 +37,7 @@ opt
 abc -liberty $LIBERTY
 opt_clean -purge
 insbuf -buf sg13g2_buf_1 A X
+chtype -set sg13g2_inv_4 w:clk %co t:sg13g2_inv_1 %i
 rename zd1_hi d1_hi
 rename zd1_lo d1_lo
 rename zd2_hi d2_hi

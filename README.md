@@ -23,15 +23,35 @@ modulator simulates at transistor level.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet) and names the run that made
-it. Noise is an estimate from .noise, because ngspice devices are silent in transient.
-"CI" runs are the benches of `signoff/smash.toml`, "make" runs those of
-`bench/long.toml`.
+Every figure is from the schematic (no layout is drawn yet, and the model is not built)
+and names the run that made it. "CI" means the bench of `signoff/smash.toml` in
+`signoff run`, at the commit that carries this table. Noise is an estimate from .noise,
+because ngspice devices are silent in transient.
 
-RESULTS_TABLE
+| figure | tt | slow_cold | fast_hot | limit | source |
+| --- | --- | --- | --- | --- | --- |
+| first integrator, differential phase margin | 71.6° | 80.2° | 64.5° | ≥ 50° | schematic, CI `stb_loop1` |
+| first op-amp, common-mode phase margin | 67.7° | 72.6° | 63.3° | ≥ 50° | schematic, CI `stb_loop1` |
+| second integrator, differential phase margin | 95.8° | 97.7° | 95.2° | ≥ 50° | schematic, CI `stb_loop2` |
+| second OTA, common-mode phase margin | 83.2° | 85.8° | 80.6° | ≥ 50° | schematic, CI `stb_loop2` |
+| start-up, bias and common-mode nodes within 5% | 11.0 us | 14.5 us | 7.1 us | ≤ 20 us | schematic, CI `startup` |
+| nodes ending away from their intended level | 0 | 0 | 0 | 0 | schematic, CI `startup` |
+| input-referred noise, 1 Hz to 8 kHz, worst of codes +2 and 0 | 25.1 uVrms | 24.5 uVrms | 25.8 uVrms | ≤ 40 uVrms | schematic, .noise estimate, CI `noise` |
+| share of the DAC bias lines in that noise | 14.1 uVrms | 14.7 uVrms | 13.0 uVrms | budget 9 uVrms | schematic, .noise estimate, CI `noise` |
+| cell A against cell B current, 3 sigma of 12 samples | -0.61% to +0.77% | | | ±1% | schematic, CI `dac_match` |
+| DAC turn-on against turn-off | 54 ps | 64 ps | 17 ps | ≤ 100 ps | schematic, CI `dac_match` |
+| dem against its reference model, RTL and gates | 0 failures | | | 0 | Icarus, CI `logic` |
+| unknown outputs after reset | 0 | | | 0 | Icarus, CI `logic` |
+| in-band SQNDR of D1+D2, -3 dBFS | not measured | not measured | not measured | ≥ 74 dB | whole-modulator transient does not finish yet |
+| power | not measured | | | ≤ 300 uW | from the sine run |
+| offset, nonlinearity, mismatch offset | not measured | | | | `dc_transfer`, `dc_zero` |
 
-Rows of the specification that are not met or not yet measured are listed, with their
-reasons, in `signoff/pending`, which CI prints.
+The whole-modulator transients (`bench/long.toml`) cost about 15 s a clock on this
+machine and stop with "timestep too small" partway (`doc/runtime.rst`), so the rows that
+rest on them are not yet measured. Block figures that no row judges, such as the op-amp
+gain and the quantizer thresholds, are in `doc/notes/`. Rows of the specification that
+are not met or not yet measured are listed, with their reasons, in `signoff/pending`,
+which CI prints.
 
 ## Ports
 
@@ -53,7 +73,7 @@ Python environment in `build/venv` from `requirements.txt`.
 
 | command | what it does |
 | --- | --- |
-| `make sine` | main job: the -3 dBFS sine at typical as eight side-by-side segments, SQNDR of D1+D2 in 8 kHz, spectrum in `doc/plots/spectrum_tt.png` (about 90 minutes on 8 cores) |
+| `make sine` | main job: the -3 dBFS sine at typical as eight side-by-side segments of 371 clocks, SQNDR of D1+D2 in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. At the cost in `doc/runtime.rst` this takes over an hour on 8 cores, and today the segments stop partway (see Results) |
 | `make test` | pytest of the measurement code, then `signoff run signoff/smash.toml` |
 
 `make dc-transfer`, `make dc-zero`, `make overload` and `make sine-full` run the other

@@ -1,0 +1,35 @@
+# Whole modulator
+
+The top level `circuit/smash.spice` joins bias, loop1, loop2, the two quantizers and dem,
+buffers the clock once for the quantizers and once for dem, and carries estimated wire
+loads on U1, U2, the clock lines and vcm. The whole-modulator benches share
+`bench/rig.sp` (supply ramp, bias current, clock and reset through source resistors) and
+`bench/source_sine.sp` (input through 10 kOhm per leg).
+
+## Design failures
+
+- The first whole-modulator run did not get past its operating point in useful time
+  (smoke run, tt). Dynamic and true gmin stepping failed, and source stepping took three
+  minutes, because C1 and C2 leave the integrators open at DC and the comparators latch.
+  The runs now start from zero with `uic` and ramp the supply over 1 us.
+- With the supply ramping, the runs stopped with "timestep too small" at 0.3 us to 0.6 us
+  (full-circuit runs with loose tolerances, tt). The bench's clock already swung to 1.2 V
+  while vdd was near 0.4 V. The clock now starts after the ramp, at 4.25 clocks.
+- A 2 Ohm supply resistor with 200 pF of decoupling made vdd the node where the step
+  collapsed (smoke runs, tt). The rig now drives vdd from the source directly.
+- After reset the first codes were wrong and U1's common mode stood near 0.9 V (24-clock
+  run, tt). rst_n rose at 3.9 us, before the bias and common-mode loops had settled, and
+  the comparators decide wrongly far from vcm. The startup bench showed settling at 11 us
+  (startup, tt), so rst_n now rises after 30 clocks (14.6 us).
+- With the sine applied from time zero, U1 reached 0.58 V and U2 1.1 V before rst_n rose,
+  and D2 then stuck at +1 for a dozen clocks (function check, tt). The integrators run
+  open while the codes are held at zero. The bench input now starts when rst_n rises.
+- Runs of the whole modulator, of dem alone and of four kit flip-flops alone stop with
+  "timestep too small" at clock or data edges under most simulator settings (runs in
+  `doc/runtime.rst`). No setting tried makes every run finish. This is open and blocks
+  the long benches.
+- The generated dem netlist drove the clocks of all eleven flip-flops from one inv_1,
+  and several stopped runs named that inverter's output (dem-alone runs, tt). The
+  synthesis script now upsizes the clock inverter to inv_4. The stops at that node did
+  not go away, so the inverter was not their cause, but the edge into the flip-flops is
+  now sharp.
