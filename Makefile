@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 CONFIG := signoff/smash.toml
 CORNER ?= tt
 
-.PHONY: all sine sine-full dc-transfer dc-zero overload test pytest signoff dem logic clean
+.PHONY: probe-copies all sine sine-full dc-transfer dc-zero overload test pytest signoff dem logic clean
 
 all: sine
 
@@ -43,6 +43,10 @@ dem: $(VENV)/ready
 
 logic: $(VENV)/ready
 	scripts/logic.sh
+
+# GENERATED PROBE COPIES OF THE STABILITY BENCHES
+probe-copies:
+	python3 scripts/probe_copies.py
 
 # TESTS
 pytest: $(VENV)/ready

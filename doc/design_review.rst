@@ -46,7 +46,9 @@ built, and the item is on ``signoff/pending``.
      - ``stb_loop1``, ``stb_loop2`` and ``noise`` close a DC servo on the bench's input
        source and fail unless the integrator outputs sit within 50 mV of balance with the
        key devices saturated.
-     - ``stb_loop1``, ``stb_loop2`` and ``noise`` print ``op_ok`` at every corner. The run
+     - ``stb_loop1``, ``stb_loop2`` and ``noise`` print ``op_ok`` at every corner. The
+       loops are broken in probe copies that ``scripts/probe_copies.py`` writes from the
+       circuit files, and ``tests/test_probe_copies.py`` fails when they are stale. The run
        with 3 mV of added input offset is not yet made.
    * - R5
      - A short record cannot see HD2, because a tone in bin 1 puts HD2 inside its own

@@ -33,3 +33,8 @@ loads on U1, U2, the clock lines and vcm. The whole-modulator benches share
   synthesis script now upsizes the clock inverter to inv_4. The stops at that node did
   not go away, so the inverter was not their cause, but the edge into the flip-flops is
   now sharp.
+- The stability benches broke the loops in hand-made copies of opamp1, loop1, ota2 and
+  loop2, so a change to the AC path of a real block would not have reached them. The
+  copies are now written by `scripts/probe_copies.py` from the circuit files, and a test
+  fails when the decks are stale. The phase margins at tt were unchanged (stb_loop1,
+  stb_loop2, tt).
