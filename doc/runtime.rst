@@ -76,4 +76,6 @@ Sign-off run
 ------------
 
 ``signoff run signoff/smash.toml -j 3`` took 19 minutes on this machine while eight other
-ngspice runs shared its cores, with the two planted faults taking 169 s of it.
+ngspice runs shared its cores, with the two planted faults taking 169 s of it. The whole
+of ``.ci/run`` on a fresh clone, with an empty HOME and three other ngspice runs on the
+machine, took 9 minutes 55 seconds: 493 s for the rows and 75 s for the faults.

@@ -38,3 +38,8 @@ loads on U1, U2, the clock lines and vcm. The whole-modulator benches share
   copies are now written by `scripts/probe_copies.py` from the circuit files, and a test
   fails when the decks are stale. The phase margins at tt were unchanged (stb_loop1,
   stb_loop2, tt).
+- The operating point of the whole modulator with the clock stopped draws 379 uA, while
+  the same circuit after the supply ramp draws 164 uA (startup deck with .op, then with
+  a 30 us transient, tt). The .op lands with the open integrators at their rails. The
+  startup bench therefore takes only the bias lines from .op and holds the common-mode
+  nodes to vdd/2, and power is taken from transients.
