@@ -1,10 +1,11 @@
 SMASH modulator, 1.2 times full scale for 100 cycles, then zero
 .include rig.sp
-.param cycles=331 step_at={(reset_cycles+100)*ts}
+.param cycles=331 start_at={reset_cycles*ts} step_at={(reset_cycles+100)*ts}
 
 * OVERLOAD INPUT THROUGH 10 KOHM PER LEG
-Vinp inp_source 0 PWL(0 {vdd/2+0.3} {step_at} {vdd/2+0.3} {step_at+20n} {vdd/2})
-Vinn inn_source 0 PWL(0 {vdd/2-0.3} {step_at} {vdd/2-0.3} {step_at+20n} {vdd/2})
+* 0.6 V differential from the rise of rst_n for 100 clocks, then zero.
+Vinp inp_source 0 PWL(0 0 1u {vdd/2} {start_at} {vdd/2} {start_at+20n} {vdd/2+0.3} {step_at} {vdd/2+0.3} {step_at+20n} {vdd/2})
+Vinn inn_source 0 PWL(0 0 1u {vdd/2} {start_at} {vdd/2} {start_at+20n} {vdd/2-0.3} {step_at} {vdd/2-0.3} {step_at+20n} {vdd/2})
 Rsourcep inp_source inp 10k
 Rsourcen inn_source inn 10k
 
