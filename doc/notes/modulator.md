@@ -11,7 +11,7 @@ loads on U1, U2, the clock lines and vcm. The whole-modulator benches share
 A 150-clock run at tt (-3 dBFS at 2.4 kHz, input from the rise of rst_n, gear with
 `reltol=1e-4` and `itl4=100`) converted for 36 clocks before it stopped with "timestep too
 small" at 32 us. Over those clocks U1 stayed within +-0.21 V and U2 within +-0.14 V (three
-steps are 0.6 V and 0.45 V), the output common modes sat within 11 mV of vcm, and the
+steps are 0.6 V and 0.45 V), the output common modes sat within 15 mV of vcm, and the
 mean of D1+D2 was 0.39 against 0.39 for the input code. This shows the loops closing with
 the right signs; it is far too short for a spectrum.
 
