@@ -60,7 +60,7 @@ k2 follows C2 and rppd, which both rise at slow_cold and fall at fast_hot, so it
 - a2 read 0.678 instead of 0.75 at typical (tran bench, tt). The summing nodes carried 7 mV during a DAC pulse, the I2 / gm error of a single-stage OTA, so part of the pulse went into Re. We raised Rz2. With the real dac_cell, k2 also read 7.5% low, because half of the diverted charge leaves through Rd, and we trimmed C2 as well.
 - With a differential-difference CMFB the output common mode sat 30 mV low at typical and 40 mV low at slow_cold (op bench). The CMFB pairs needed an input offset to supply the fold current that the mirrors missed. A 1:4 mirror into the CMFB-controlled sources cut this to 20 mV, but the CM phase margin fell to 62 degrees (stb_loop2, tt), which smaller CMFB PMOS gates brought back to 77 degrees.
 - At full swing the common mode sagged by 0.15 V (swing bench, slow_cold). The NMOS sense pair on the low output ran out of headroom and the CMFB lost its gain. We replaced it with resistive sensing, which holds the common mode within 18 mV of vcm over a +-0.5 V sweep and costs DC gain (37 dB at typical).
-- A loop probe placed in ota2 behind a subcircuit parameter and .if worked when the deck included the file, but failed when ota2 was a listed cell ("device already exists", stb_loop2, tt), because the cell netlist loses the .if structure. The probe now lives in copies of ota2 and loop2 inside bench/stb_loop2.sp. The bench also simulates the real loop2 and fails its operating-point check when the copies differ from the circuit files, which we confirmed by changing one device in a copy.
+- A loop probe placed in ota2 behind a subcircuit parameter and .if worked when the deck included the file, but failed when ota2 was a listed cell ("device already exists", stb_loop2, tt), because the cell netlist loses the .if structure. The probe now lives in copies of ota2 and loop2 inside bench/stb_loop2.sp, which scripts/probe_copies.py writes from the circuit files. The bench also simulates the real loop2 and fails its operating-point check when the copies differ from it, which we confirmed by changing one device in a hand-made copy.
 - The real dac_cell delivered 0.276 uA per element at typical against the 0.25 uA set by the bias lines, and the U1 servo in stb_loop2 settled 10% away from the stand-in cell's value. We resized Rd, Re, Cd, C2 and Rz2 for I2 = 0.275 uA.
 
 ## Open items

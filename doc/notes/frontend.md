@@ -51,4 +51,4 @@ At tt, opamp1 draws 91.8 uA, the bias block 21.6 uA from vdd besides the 5 uA at
 
 - rppd makes noise in .noise. An 89 kOhm rppd gave 38.4 nV/rtHz at 1 kHz, which is what 4kTR predicts, and its flicker corner is near 10 Hz.
 - ngspice gives inoise_total in V rms, not in V squared.
-- The stb_loop1 probe copies of opamp1 and loop1 are checked against a real loop1 instance in the operating point, and the bench fails when they differ by more than 20 mV.
+- The stb_loop1 probe copies of opamp1 and loop1 are written by scripts/probe_copies.py from the circuit files, and are also checked against a real loop1 instance in the operating point, so the bench fails when they differ by more than 20 mV.
