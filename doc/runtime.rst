@@ -64,10 +64,16 @@ trapezoidal and backward-Euler integration, and ``gmin=1e-10``, and ran 40 clock
 gear with ``reltol=1e-4`` and ``itl4=100``, or with KLU, at 6 s to 9 s a clock. The whole
 modulator under the settings of ``signoff/smash.toml`` (gear, ``reltol=1e-4``,
 ``trtol=1``, ``itl4=100``, ``vntol=1e-4``, ``rshunt=1e9``, 20 ns step limit) ran 24
-clocks once and stopped at 17 us to 24 us in seven of eight ``sine_split`` segments. The
-stops move with the step history, not with the circuit's state, which points at the
+clocks once and stopped at 17 us to 24 us in seven of eight ``sine_split`` segments.
+Two 150-clock runs stopped at 24 us and 32 us. The stops move with the step history and
+with the linear solver's pivoting, not with the circuit's state, which points at the
 convergence of the kit's transistor model in ngspice rather than at a fault of the
-circuit. The block benches of CI finish under these settings.
+circuit. In the smallest case that stops, four flip-flops at ``reltol=1e-3``, an internal
+stack node between two off NMOS devices had drifted to -77 mV over 20 ns steps before the
+clock edge at which Newton failed, and the stop named that node. Holding every node with
+``rshunt=1e8`` let that case finish 80 clocks, and is the setting of ``bench/long.toml``.
+Under it two of the eight ``sine_split`` segments still stopped at 25 us, naming rst_n.
+The block benches of CI finish under the settings of ``signoff/smash.toml``.
 
 The runs start from zero with ``uic`` and a 1 us supply ramp, because the operating point
 of the clocked loops needs source stepping and took three minutes.
