@@ -18,13 +18,14 @@ Xloop2 vdd vss u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm ib_ota2 loop2
 Xq2 vdd vss clk_q u2p u2n vcm ib_q2 q2_hi q2_lo quantizer
 
 * CODES
-Xdem vdd vss clk_d rst_n q1_hi q1_lo q2_hi q2_lo a_hi a_lo b_hi b_lo e_hi e_lo c_hi c_lo
+Xdem vdd vss clk_d reset_d q1_hi q1_lo q2_hi q2_lo a_hi a_lo b_hi b_lo e_hi e_lo c_hi c_lo
 + d1_hi d1_lo d2_hi d2_lo dem
 
-* CLOCK BUFFERS
+* CLOCK AND RESET BUFFERS
 Xclock_in clk_in clk vdd vss sg13g2_buf_1
 Xclock_q clk_q clk_in vdd vss sg13g2_buf_2
 Xclock_d clk_d clk_in vdd vss sg13g2_buf_2
+Xreset_d reset_d rst_n vdd vss sg13g2_buf_2  $ the pin sees one gate, not eleven reset inputs
 
 * WIRE LOADS
 Cwu1p u1p vss 30f
@@ -33,5 +34,6 @@ Cwu2p u2p vss 20f
 Cwu2n u2n vss 20f
 Cwclkq clk_q vss 25f
 Cwclkd clk_d vss 25f
+Cwreset reset_d vss 25f
 Cwvcm vcm vss 40f
 .ends smash
