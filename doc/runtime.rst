@@ -72,7 +72,8 @@ circuit. In the smallest case that stops, four flip-flops at ``reltol=1e-3``, an
 stack node between two off NMOS devices had drifted to -77 mV over 20 ns steps before the
 clock edge at which Newton failed, and the stop named that node. Holding every node with
 ``rshunt=1e8`` let that case finish 80 clocks, and is the setting of ``bench/long.toml``.
-Under it two of the eight ``sine_split`` segments still stopped at 25 us, naming rst_n.
+Under it five of the eight ``sine_split`` segments stopped between 25 us and 40 us, four
+of them naming rst_n, 5 to 52 clocks after rst_n rose.
 The block benches of CI finish under the settings of ``signoff/smash.toml``.
 
 The runs start from zero with ``uic`` and a 1 us supply ramp, because the operating point
@@ -84,4 +85,5 @@ Sign-off run
 ``signoff run signoff/smash.toml -j 3`` took 19 minutes on this machine while eight other
 ngspice runs shared its cores, with the two planted faults taking 169 s of it. The whole
 of ``.ci/run`` on a fresh clone, with an empty HOME and three other ngspice runs on the
-machine, took 9 minutes 55 seconds: 493 s for the rows and 75 s for the faults.
+machine, took 9 minutes 55 seconds: 493 s for the rows and 75 s for the faults. A second
+one, with six other ngspice runs on the machine, took 10 minutes 55 seconds.

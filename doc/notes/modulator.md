@@ -52,3 +52,8 @@ the right signs; it is far too short for a spectrum.
   a 30 us transient, tt). The .op lands with the open integrators at their rails. The
   startup bench therefore takes only the bias lines from .op and holds the common-mode
   nodes to vdd/2, and power is taken from transients.
+- Most stopped runs named rst_n, which the pin fed straight into the eleven reset inputs
+  of dem through the bench's 1 kOhm (sine_split segments, tt). rst_n now goes through a
+  buffer first, which a pad input wants anyway. A 150-clock run with the buffer still
+  stopped at 20 us naming rst_n, so the node is where a failing Newton step shows first,
+  being the most weakly driven, and not the cause.
