@@ -73,7 +73,7 @@ stack node between two off NMOS devices had drifted to -77 mV over 20 ns steps b
 clock edge at which Newton failed, and the stop named that node. Holding every node with
 ``rshunt=1e8`` let that case finish 80 clocks, and is the setting of ``bench/long.toml``.
 Under it five of the eight ``sine_split`` segments stopped between 25 us and 40 us, four
-of them naming rst_n, 5 to 52 clocks after rst_n rose.
+of them naming rst_n, 22 to 52 clocks after rst_n rose.
 The block benches of CI finish under the settings of ``signoff/smash.toml``.
 
 The runs start from zero with ``uic`` and a 1 us supply ramp, because the operating point
