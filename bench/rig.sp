@@ -4,8 +4,9 @@
 .include ../circuit/smash.spice
 
 * SUPPLY AND BIAS
-* Runs start with every node at zero (uic) and ramp the supply, because the
-* operating point of the clocked loops does not converge.
+* Runs start with every node at zero (uic) and ramp the supply. The operating
+* point of the clocked loops needs minutes of source stepping and lands with the
+* integrators at their rails.
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Vss vss 0 0
 Ibias vdd ibias 5u
@@ -13,9 +14,9 @@ Ibias vdd ibias 5u
 * CLOCK AND RESET
 * rst_n holds the codes at zero until the bias and common-mode loops have
 * settled (11 us at typical in the startup bench). The clock starts once the
-* supply is up. Its rising edge comes a quarter clock
-* after each sample instant k*ts, so the codes that change on the falling edge
-* are sampled half a clock after they settle.
+* supply is up. Its rising edge comes a quarter clock after each sample instant
+* k*ts, so the codes that change on the falling edge are sampled half a clock
+* after they settle.
 Vclock clock_source 0 PULSE(0 {vdd} {4.25*ts} 1n 1n {ts/2-1n} {ts})
 Rclock clock_source clk 50
 Vreset reset_source 0 PWL(0 0 {reset_cycles*ts} 0 {reset_cycles*ts+1n} {vdd})

@@ -17,7 +17,7 @@ class RunError(RuntimeError):
     pass
 
 
-def deck(title, folder, params, cycles, extra=()):
+def deck(title, folder, params, cycles):
     """A transient of the modulator rig that writes one sample of each code bit a clock."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     lines = [
@@ -29,7 +29,6 @@ def deck(title, folder, params, cycles, extra=()):
         f'.include "{ROOT / "bench" / "rig.sp"}"',
         f'.include "{ROOT / "bench" / "source_sine.sp"}"',
         *(f".param {name}={value}" for name, value in params.items()),
-        *extra,
         ".save v(d1_hi) v(d1_lo) v(d2_hi) v(d2_lo)",
         f".tran {TS:.8g} {(cycles + 1) * TS:.8g} 0 20n uic",
         ".control",

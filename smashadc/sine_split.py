@@ -1,6 +1,5 @@
 """The sine record as side-by-side segments: each restarts the modulator and settles before its share."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from . import codes, runs, sine, spectrum
 
-SEGMENTS = int(os.environ.get("SMASH_SEGMENTS", "8"))
+SEGMENTS = 8
 SETTLE = 20  # cycles after reset before a segment's share of the record
 
 
