@@ -22,6 +22,7 @@ LONG := bench/long.toml
 # (sine-full) takes many hours at this kit's simulation cost.
 sine: $(VENV)/ready
 	signoff sim $(LONG) sine_split --corner $(CORNER) --out build/sine
+	mkdir -p doc/plots
 	python -m smashadc.sine build/sine/spec/sine_split/$(CORNER)/total.txt --sum \
 	  --plot doc/plots/spectrum_$(CORNER).png
 
