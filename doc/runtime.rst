@@ -72,8 +72,9 @@ circuit. In the smallest case that stops, four flip-flops at ``reltol=1e-3``, an
 stack node between two off NMOS devices had drifted to -77 mV over 20 ns steps before the
 clock edge at which Newton failed, and the stop named that node. Holding every node with
 ``rshunt=1e8`` let that case finish 80 clocks, and is the setting of ``bench/long.toml``.
-Under it five of the eight ``sine_split`` segments stopped between 25 us and 40 us, four
-of them naming rst_n, 22 to 52 clocks after rst_n rose.
+Under it all eight ``sine_split`` segments stopped, between 25 us and 54 us (22 to 81
+clocks after rst_n rose), six of them naming rst_n. Runs of 150 clocks with
+``reltol=1e-3`` and ``trtol=50``, or with trapezoidal integration, stopped sooner.
 The block benches of CI finish under the settings of ``signoff/smash.toml``.
 
 The runs start from zero with ``uic`` and a 1 us supply ramp, because the operating point
