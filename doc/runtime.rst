@@ -70,7 +70,8 @@ with the linear solver's pivoting, not with the circuit's state, which points at
 convergence of the kit's transistor model in ngspice rather than at a fault of the
 circuit. In the smallest case that stops, four flip-flops at ``reltol=1e-3``, an internal
 stack node between two off NMOS devices had drifted to -77 mV over 20 ns steps before the
-clock edge at which Newton failed, and the stop named that node. Holding every node with
+clock edge at which Newton failed, and the stop named that node. The same chain of the kit's other
+flip-flop (sg13g2_dfrbp_1) stopped at the same clock edge. Holding every node with
 ``rshunt=1e8`` let that case finish 80 clocks, and is the setting of ``bench/long.toml``.
 Under it all eight ``sine_split`` segments stopped, between 25 us and 54 us (22 to 81
 clocks after rst_n rose), six of them naming rst_n. Runs of 150 clocks with
