@@ -44,7 +44,7 @@ because ngspice devices are silent in transient.
 | unknown outputs after reset | 0 | | | 0 | Icarus, CI `logic` |
 | in-band SQNDR of D1+D2, -3 dBFS | not measured | not measured | not measured | ≥ 74 dB | whole-modulator transient does not finish yet |
 | power, running | not measured | | | ≤ 300 uW | from the sine run |
-| supply current after start-up, clock stopped | 164 uA (197 uW) | | | | schematic, 30 us start-up transient with the supply current saved, outside CI (`doc/notes/modulator.md`) |
+| supply current after start-up, clock stopped | 164 uA (197 uW) | | | | schematic, a 30 us start-up transient with the supply current saved, run once outside CI from a deck that is not in the project (`doc/notes/modulator.md`) |
 | offset, nonlinearity, mismatch offset | not measured | | | | `dc_transfer`, `dc_zero` |
 
 The whole-modulator transients (`bench/long.toml`) cost about 15 s a clock on this

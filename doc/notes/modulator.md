@@ -32,7 +32,7 @@ the right signs; it is far too short for a spectrum.
   (startup, tt), so rst_n now rises after 30 clocks (14.6 us).
 - With the sine applied from time zero, U1 reached 0.58 V and U2 1.1 V before rst_n rose,
   and D2 then stuck at +1 for a dozen clocks (function check, tt). The integrators run
-  open while the codes are held at zero. The bench input now starts when rst_n rises.
+  open while the codes are held at zero. The bench input now starts when rst_n rises, which keeps the measurements clean but leaves the recovery from a reset with the input applied untested; it stands on `signoff/pending` as `reset_recovery`.
 - Runs of the whole modulator, of dem alone and of four kit flip-flops alone stop with
   "timestep too small" at clock or data edges under most simulator settings (runs in
   `doc/runtime.rst`). No setting tried makes every run finish. This is open and blocks
