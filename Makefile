@@ -5,8 +5,9 @@ export TMPDIR ?= /tmp
 
 CONFIG := signoff/smash.toml
 CORNER ?= tt
+COSIM := build/dem/dem.vvp
 
-.PHONY: probe-copies all sine sine-full dc-transfer dc-zero overload test pytest signoff dem logic clean
+.PHONY: all sine sine-precise dc-transfer dc-zero overload reset-recovery cosim test pytest signoff logic probe-copies clean
 
 all: sine
 
@@ -15,35 +16,39 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-LONG := bench/long.toml
-
-# MAIN JOB
-# The record runs as eight side-by-side segments; the single 2632-clock run
-# (sine-full) takes many hours at this kit's simulation cost.
-sine: $(VENV)/ready
-	signoff sim $(LONG) sine_split --corner $(CORNER) --out build/sine
-	mkdir -p doc/plots
-	python -m smashadc.sine build/sine/spec/sine_split/$(CORNER)/total.txt --sum \
-	  --plot doc/plots/spectrum_$(CORNER).png
-
-sine-full: $(VENV)/ready
-	signoff sim $(LONG) sine --corner $(CORNER) --out build/sine_full
-
-dc-transfer: $(VENV)/ready
-	signoff sim $(LONG) dc_transfer --corner $(CORNER) --out build/dc_transfer
-
-dc-zero: $(VENV)/ready
-	signoff sim $(LONG) dc_zero --samples 12 --out build/dc_zero
-
-overload: $(VENV)/ready
-	signoff sim $(LONG) overload --corner $(CORNER) --out build/overload
-
 # IN-LOOP LOGIC
-dem: $(VENV)/ready
-	scripts/synth_dem.sh build/dem
+# Every whole-modulator run co-simulates dem from its RTL under Icarus.
+$(COSIM): rtl/dem.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/dem.sv
+
+cosim: $(COSIM)
 
 logic: $(VENV)/ready
 	scripts/logic.sh
+
+# MAIN JOB
+sine: $(VENV)/ready $(COSIM)
+	signoff sim $(CONFIG) sine --corner $(CORNER) --out build/sine
+	mkdir -p doc/plots
+	python -m smashadc.sine build/sine/spec/sine/$(CORNER)/codes.txt --corner $(CORNER) \
+	  --plot doc/plots/spectrum_$(CORNER).png
+
+# WHOLE-MODULATOR BENCHES, ONE AT A TIME
+sine-precise: $(VENV)/ready $(COSIM)
+	signoff sim bench/long.toml sine --corner tt --out build/sine_precise
+
+dc-transfer: $(VENV)/ready $(COSIM)
+	signoff sim $(CONFIG) dc_transfer --corner $(CORNER) --out build/dc_transfer
+
+dc-zero: $(VENV)/ready $(COSIM)
+	signoff sim $(CONFIG) dc_zero --samples 12 --out build/dc_zero
+
+overload: $(VENV)/ready $(COSIM)
+	signoff sim $(CONFIG) overload --corner $(CORNER) --out build/overload
+
+reset-recovery: $(VENV)/ready $(COSIM)
+	signoff sim $(CONFIG) reset_recovery --corner $(CORNER) --out build/reset_recovery
 
 # GENERATED PROBE COPIES OF THE STABILITY BENCHES
 probe-copies:
@@ -53,7 +58,7 @@ probe-copies:
 pytest: $(VENV)/ready
 	python -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready $(COSIM)
 	signoff run $(CONFIG)
 
 test: pytest signoff

@@ -1,4 +1,8 @@
 front end noise
+* SETTINGS OF THE BLOCK BENCHES
+* The settings under which these benches were designed and their figures recorded.
+.option reltol=1e-4 trtol=1 itl4=100 vntol=1e-4 rshunt=1e9
+
 .include ../circuit/bias.spice
 .include ../circuit/loop1.spice
 .include ../circuit/loop2.spice

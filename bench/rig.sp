@@ -2,6 +2,7 @@
 .param ts=488.28125n
 .param vin_dc=0 vin_amp=0 fin=2400 reset_cycles=30
 .include ../circuit/smash.spice
+.option klu
 
 * SUPPLY AND BIAS
 * Runs start with every node at zero (uic) and ramp the supply. The operating

@@ -19,7 +19,13 @@ Xq2 vdd vss clk_q u2p u2n vcm ib_q2 q2_hi q2_lo quantizer
 
 * CODES
 Xdem vdd vss clk_d reset_d q1_hi q1_lo q2_hi q2_lo a_hi a_lo b_hi b_lo e_hi e_lo c_hi c_lo
-+ d1_hi d1_lo d2_hi d2_lo dem
++ d1_code_hi d1_code_lo d2_code_hi d2_code_lo dem
+
+* OUTPUT PINS
+Xpin_d1_hi d1_hi d1_code_hi vdd vss sg13g2_buf_2
+Xpin_d1_lo d1_lo d1_code_lo vdd vss sg13g2_buf_2
+Xpin_d2_hi d2_hi d2_code_hi vdd vss sg13g2_buf_2
+Xpin_d2_lo d2_lo d2_code_lo vdd vss sg13g2_buf_2
 
 * CLOCK AND RESET BUFFERS
 Xclock_in clk_in clk vdd vss sg13g2_buf_1

@@ -1,4 +1,5 @@
 // Falling-edge code retiming with first-order mismatch shaping of the first-loop DAC cells A and B.
+`timescale 1ns/1ps
 module dem (
   input  logic clk,
   input  logic rst_n,
@@ -21,6 +22,8 @@ module dem (
 );
 
   // CODES AS SIGNED VALUES
+  // Both comparators of a quantizer firing at once reads as code 0, so a DAC cell
+  // never gets its hi and lo switches on together.
   logic signed [2:0] d1, d2, diff;
   logic signed [2:0] sum, sum_next;   // running sum of (B - A), within -2..+2
   logic swap;
@@ -49,14 +52,14 @@ module dem (
       c_lo <= 1'b0;
     end else begin
       sum  <= sum_next;
-      a_hi <= swap ? q2_hi : q1_hi;
-      a_lo <= swap ? q2_lo : q1_lo;
-      b_hi <= swap ? q1_hi : q2_hi;
-      b_lo <= swap ? q1_lo : q2_lo;
-      e_hi <= q1_hi;
-      e_lo <= q1_lo;
-      c_hi <= q2_hi;
-      c_lo <= q2_lo;
+      a_hi <= (swap ? d2 : d1) > 0;
+      a_lo <= (swap ? d2 : d1) < 0;
+      b_hi <= (swap ? d1 : d2) > 0;
+      b_lo <= (swap ? d1 : d2) < 0;
+      e_hi <= d1 > 0;
+      e_lo <= d1 < 0;
+      c_hi <= d2 > 0;
+      c_lo <= d2 < 0;
     end
   end
 

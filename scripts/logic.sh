@@ -41,13 +41,15 @@ for netlist in rtl gates; do
     unknowns=$((unknowns + unknown))
 done
 
-# COMMITTED NETLIST
-# A stale circuit/dem.spice counts as a failure, because it is the netlist the
-# analog benches simulate.
-if ! cmp -s "$OUT/dem.spice" circuit/dem.spice; then
-    echo "circuit/dem.spice differs from a fresh synthesis of rtl/dem.sv"
-    failures=$((failures + 1))
-fi
+# CO-SIMULATION PORTS
+# The modulator benches bind dem's d_cosim instance by position, so an instance
+# whose order differs from the module's cross-wires the codes without an error.
+ports=$(python3 scripts/cosim_ports.py) || { echo "logic.sh: the port check did not run" >&2; exit 2; }
+mismatches=$(printf '%s\n' "$ports" | sed -n 's/^port_mismatches = \([0-9][0-9]*\)$/\1/p')
+[ -n "$mismatches" ] || { echo "logic.sh: the port check printed no result" >&2; exit 2; }
+printf '%s\n' "$ports" | grep -v "^port_mismatches" || true
+echo "port_mismatches = $mismatches"
+failures=$((failures + mismatches))
 
 echo "failures = $failures"
 echo "reset_unknowns = $unknowns"

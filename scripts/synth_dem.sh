@@ -1,6 +1,5 @@
 #!/bin/sh
-# Usage: scripts/synth_dem.sh [OUTDIR]
-# Without OUTDIR the netlist goes to circuit/dem.spice and the rest to a scratch folder.
+# Usage: scripts/synth_dem.sh OUTDIR
 set -eu
 cd "$(dirname "$0")/.."
 
@@ -8,18 +7,9 @@ cd "$(dirname "$0")/.."
 STDCELL=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY=$STDCELL/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-if [ $# -ge 1 ]; then
-    OUT=$1
-    SPICE=$OUT/dem.spice
-else
-    OUT=$(mktemp -d)
-    trap 'rm -rf "$OUT"' EXIT
-    SPICE=circuit/dem.spice
-fi
+OUT=${1:?usage: scripts/synth_dem.sh OUTDIR}
 mkdir -p "$OUT"
 
-# The clock inverter drives all eleven flip-flops, so it is upsized to inv_4 for
-# a sharp edge; without a clock-tree step nothing else would size it.
 # The output ports are renamed during mapping so that the DAC ports keep the
 # register outputs and d1, d2 are the ones that get a buffer. Yosys keeps the
 # alphabetically first name of an aliased net as its driver.
@@ -37,7 +27,6 @@ opt
 abc -liberty $LIBERTY
 opt_clean -purge
 insbuf -buf sg13g2_buf_1 A X
-chtype -set sg13g2_inv_4 w:clk %co t:sg13g2_inv_1 %i
 rename zd1_hi d1_hi
 rename zd1_lo d1_lo
 rename zd2_hi d2_hi
@@ -46,7 +35,4 @@ cd ..
 check -assert
 tee -o $OUT/stat.txt stat -liberty $LIBERTY
 write_verilog -noattr $OUT/dem_gates.v
-write_json $OUT/dem.json
 "
-
-python3 scripts/dem_spice.py "$OUT/dem.json" "$STDCELL/spice/sg13g2_stdcell.spice" "$SPICE"

@@ -199,6 +199,18 @@ module dem_tb;
       end
     end
 
+    // BOTH COMPARATORS OF A QUANTIZER FIRING
+    // The model reads such a pair as code 0, and no output pair may carry both bits.
+    for (int pair = 0; pair < 4; pair++) begin
+      repeat (3) random_cycle();
+      @(posedge clk);
+      #5 drive(int'($urandom_range(2)) - 1, int'($urandom_range(2)) - 1);
+      {q1_hi, q1_lo} = pair[0] ? 2'b11 : {q1_hi, q1_lo};
+      {q2_hi, q2_lo} = pair[1] ? 2'b11 : {q2_hi, q2_lo};
+      @(negedge clk);
+      #1;
+    end
+
     // RANDOM CODES
     repeat (RANDOM_CYCLES) random_cycle();
     pulse_reset();

@@ -57,3 +57,9 @@ the right signs; it is far too short for a spectrum.
   buffer first, which a pad input wants anyway. A 150-clock run with the buffer still
   stopped at 20 us naming rst_n, so the node is where a failing Newton step shows first,
   being the most weakly driven, and not the cause.
+- With dem co-simulated from its RTL, the first 150-clock run at tt finished without a
+  stop, but D1 and D2 stayed at zero for every clock (lead run, tt, reltol=1e-3, gear, KLU).
+  d_cosim had loaded and reported no port-count warning. rtl/dem.sv had no `timescale`,
+  so Icarus ran it in units of 1 s and rounded every bridge event of the transient to time
+  zero. The RTL now sets 1 ns units with 1 ps precision. A unit deck of the wrapper alone,
+  with pulse sources on its inputs, showed the registers following the codes afterwards.
