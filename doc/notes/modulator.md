@@ -63,3 +63,9 @@ the right signs; it is far too short for a spectrum.
   so Icarus ran it in units of 1 s and rounded every bridge event of the transient to time
   zero. The RTL now sets 1 ns units with 1 ps precision. A unit deck of the wrapper alone,
   with pulse sources on its inputs, showed the registers following the codes afterwards.
+- In a 45-clock run at tt without the 20 ns step limit, D2's pins read +1 and -1 at once
+  six clocks after the release of rst_n (lead run, tt). Both comparators of Q2 had fired,
+  with U2 far from balance after reset, and dem copied the raw comparator bits into
+  the DAC2 registers, so DAC2 also had its hi and lo switches on together. dem now decodes
+  each quantizer first and registers the decoded code, so such a pair reads as code 0.
+  The logic bench drives such pairs and failed 3 checks on the old RTL.
