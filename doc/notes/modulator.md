@@ -58,14 +58,14 @@ the right signs; it is far too short for a spectrum.
   stopped at 20 us naming rst_n, so the node is where a failing Newton step shows first,
   being the most weakly driven, and not the cause.
 - With dem co-simulated from its RTL, the first 150-clock run at tt finished without a
-  stop, but D1 and D2 stayed at zero for every clock (lead run, tt, reltol=1e-3, gear, KLU).
+  stop, but D1 and D2 stayed at zero for every clock (150-clock run, tt, reltol=1e-3, gear, KLU).
   d_cosim had loaded and reported no port-count warning. rtl/dem.sv had no `timescale`,
   so Icarus ran it in units of 1 s and rounded every bridge event of the transient to time
   zero. The RTL now sets 1 ns units with 1 ps precision. A unit deck of the wrapper alone,
   with pulse sources on its inputs, showed the registers following the codes afterwards.
 - In a 45-clock run at tt without the 20 ns step limit, D2's pins read +1 and -1 at once
-  six clocks after the release of rst_n (lead run, tt). Both comparators of Q2 had fired,
-  with U2 far from balance after reset, and dem copied the raw comparator bits into
+  six clocks after the release of rst_n (45-clock run, tt). Both comparators of Q2 had fired
+  (why was not traced), and dem copied the raw comparator bits into
   the DAC2 registers, so DAC2 also had its hi and lo switches on together. dem now decodes
   each quantizer first and registers the decoded code, so such a pair reads as code 0.
   The logic bench drives such pairs and failed 3 checks on the old RTL.
