@@ -1,23 +1,29 @@
-SMASH modulator, supply ramp with ibias applied
-.param ts=488.28125n tramp=2u
+* START-UP RIG
+* smashadc/startup.py runs the operating point and the supply ramp of this circuit
+* in separate ngspice runs, because the co-simulated logic loads once a run.
+.param ts=488.28125n tramp=2u reset_cycles=30 vin_dc=0.25
 .include ../circuit/smash.spice
+.option klu
 
 * SUPPLY RAMP AND BIAS
-* The DC value serves the operating point that gives each node its intended level,
-* the ramp serves the transient.
+* The DC values give the operating point that sets each node's intended level. The
+* ramp starts with every node at zero (uic).
 Vdd vdd 0 DC {vdd} PWL(0 0 {tramp} {vdd})
 Vss vss 0 0
 Ibias vdd ibias 5u
 
 * CLOCK, RESET AND INPUT
-* The clock stays low and rst_n holds the codes at zero, so only the bias and
-* common-mode loops act during the ramp.
-Vclock clock_source 0 0
+* As in the modulator rig, the clock starts once the supply is up and rst_n rises
+* after 30 clocks. A DC input of half full scale starts with rst_n, so the bias and
+* common-mode loops settle while the codes and DACs switch. At zero input the codes
+* can stay at zero, which would hide a logic that failed to load. The operating
+* point has the clock and rst_n low and no differential input.
+Vclock clock_source 0 PULSE(0 {vdd} {4.25*ts} 1n 1n {ts/2-1n} {ts})
 Rclock clock_source clk 50
-Vreset reset_source 0 0
+Vreset reset_source 0 PWL(0 0 {reset_cycles*ts} 0 {reset_cycles*ts+1n} {vdd})
 Rreset reset_source rst_n 1k
-Vinp inp_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2})
-Vinn inn_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2})
+Vinp inp_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2} {reset_cycles*ts} {vdd/2} {reset_cycles*ts+20n} {vdd/2+vin_dc/2})
+Vinn inn_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2} {reset_cycles*ts} {vdd/2} {reset_cycles*ts+20n} {vdd/2-vin_dc/2})
 Rsourcep inp_source inp 10k
 Rsourcen inn_source inn 10k
 
@@ -28,14 +34,3 @@ Cd1h d1_hi 0 10f
 Cd1l d1_lo 0 10f
 Cd2h d2_hi 0 10f
 Cd2l d2_lo 0 10f
-
-.control
-save vcm xdut.ib_op1 xdut.ib_ota2 xdut.ib_q1 xdut.ib_q2 xdut.vbp_dac xdut.vbn_dac xdut.u1p xdut.u1n xdut.u2p xdut.u2n
-op
-set wr_singlescale
-set wr_vecnames
-wrdata operating.txt vcm xdut.ib_op1 xdut.ib_ota2 xdut.ib_q1 xdut.ib_q2 xdut.vbp_dac xdut.vbn_dac
-tran 20n 30u 0 20n
-wrdata startup.txt vcm xdut.ib_op1 xdut.ib_ota2 xdut.ib_q1 xdut.ib_q2 xdut.vbp_dac xdut.vbn_dac xdut.u1p xdut.u1n xdut.u2p xdut.u2n
-.endc
-.end

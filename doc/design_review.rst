@@ -94,3 +94,36 @@ built, and the item is on ``signoff/pending``.
        common-mode node with vdd/2, fails on any node that ends more than 5% away, and
        measures settling to the intended level.
      - ``startup`` (own row ``startup_levels``) at every corner.
+   * - C1
+     - A sine record joined from segments that each restart from reset reads about 50 dB
+       whatever the circuit does, because every join adds an unshaped step of U1.
+     - high
+     - One continuous transient per corner, 2560 samples after settling. The segmented
+       bench and its code were removed.
+     - ``sine`` is one transient at every corner.
+   * - C2
+     - An unknown band at the clock bridge clocks dem twice when a timepoint falls inside
+       it, which undoes the mismatch shaping.
+     - medium
+     - Every adc_bridge input of the co-simulated dem reads at one threshold, vdd/2.
+     - ``sine`` saves the four cell codes and rebuilds the running sum of (B - A) from them
+       (own row ``dem_sum``, within +-2, at every corner).
+   * - C3
+     - The CI set at 2 s a clock needs about 110 of CI's 120 minutes.
+     - high
+     - The cost of a clock was brought down from its measured profile (``doc/runtime.rst``).
+     - ``doc/runtime.rst``: the cost per clock, its profile and the time of a clean CI run.
+   * - C4
+     - If the co-simulation fails to load, every code stays at zero and the DC rows read a
+       perfect 0.000%. A reordered port list cross-wires the codes with no error.
+     - high
+     - A d_cosim warning in a run's log, or D1 or D2 never moving after the release of
+       rst_n, fails the measurement. The instance's port order follows the module's.
+     - ``tests/test_codes.py`` (a codes file that never moves and a log with a d_cosim
+       warning must fail), ``logic`` (``port_mismatches`` from ``scripts/cosim_ports.py``,
+       with ``tests/test_cosim_ports.py``).
+   * - C5
+     - One clean run does not show that the "timestep too small" stops are gone.
+     - medium
+     - The cause of the stops was found and fixed in the comparator (``doc/notes/quantizer.md``).
+     - The soak of ``doc/runtime.rst`` and the CI set itself.

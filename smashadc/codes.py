@@ -41,16 +41,38 @@ def tri_level(high, low, vdd):
     return high.astype(int) - low.astype(int)
 
 
-def read_codes(path, vdd):
-    """(D1, D2) arrays, one sample a clock, from the wrdata file of a modulator bench."""
-    table = read_table(path)
-    missing = [name for name in BITS if not any(key.endswith(name) or key.endswith(name + ")") for key in table)]
+def find_column(table, name):
+    """The column of a node, saved as name or v(name) at any level of the hierarchy, or None."""
+    for key, value in table.items():
+        bare = key[2:-1] if key.startswith("v(") and key.endswith(")") else key
+        if bare == name or bare.endswith("." + name):
+            return value
+    return None
+
+
+def codes_from_table(table, vdd, path="the table"):
+    """(D1, D2) arrays, one sample a clock, from the columns of a modulator bench."""
+    missing = [name for name in BITS if find_column(table, name) is None]
     if missing:
         raise CodeFileError(f"{path}: no column for {', '.join(missing)}")
-
-    def column(name):
-        return next(value for key, value in table.items() if key.endswith(name) or key.endswith(name + ")"))
-
-    d1 = tri_level(column("d1_hi"), column("d1_lo"), vdd)
-    d2 = tri_level(column("d2_hi"), column("d2_lo"), vdd)
+    d1 = tri_level(find_column(table, "d1_hi"), find_column(table, "d1_lo"), vdd)
+    d2 = tri_level(find_column(table, "d2_hi"), find_column(table, "d2_lo"), vdd)
     return d1, d2
+
+
+def read_codes(path, vdd):
+    """(D1, D2) arrays, one sample a clock, from the wrdata file of a modulator bench."""
+    return codes_from_table(read_table(path), vdd, path)
+
+
+def check_moving(d1, d2, start):
+    """Raise CodeFileError if D1 or D2 holds one value from sample start to the end.
+
+    A co-simulation of the logic that failed to load leaves every code at zero.
+    """
+    for name, code in (("D1", d1), ("D2", d2)):
+        after = np.asarray(code)[start:]
+        if len(after) < 2:
+            raise CodeFileError(f"{len(code)} samples, none to judge after sample {start}")
+        if np.all(after == after[0]):
+            raise CodeFileError(f"{name} holds {after[0]:+d} through all {len(after)} clocks after reset")

@@ -1,29 +1,59 @@
 """The dc_transfer command bench: weighted DC means of D1+D2 at five inputs, run side by side."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
 from . import codes, dc, runs
 
+FULL_SCALE_V = 0.5  # differential input at full scale
 
-def main():
+# RESPONSE CHECK
+# At zero input the codes can stay at zero through the whole record, as they do when
+# the logic fails to load. A pulse of half full scale after the record must move them,
+# and leaves the weighted mean alone. 12.5 uA into 10 kOhm is 0.125 V on each leg.
+CHECK_CYCLES = 12
+CHECK_CURRENT = 12.5e-6
+
+
+def check_pulse(start):
+    """Bench lines of the response-check pulse, from clock start."""
+    return [f"Icheck inn inp PULSE(0 {CHECK_CURRENT:g} {start * runs.TS:.8g} 1n 1n {CHECK_CYCLES * runs.TS:.8g} 1)"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--points", type=float, nargs="+", default=list(dc.POINTS),
+                        help="inputs to run, as fractions of full scale (the transfer figures need all five)")
+    args = parser.parse_args(argv)
+    unknown = [fraction for fraction in args.points if fraction not in dc.POINTS]
+    if unknown:
+        parser.error(f"{unknown} are not among the DC points {list(dc.POINTS)}")
+
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-    cycles = runs.RESET_CYCLES + 1 + dc.SETTLE + dc.LENGTH
-    decks = {fraction: runs.deck(f"SMASH modulator, DC input at {fraction:+.2f} of full scale", folder / f"point{index}",
-                                 {"vin_dc": fraction * 0.5}, cycles)
-             for index, fraction in enumerate(dc.POINTS)}
+    record = runs.RESET_CYCLES + 1 + dc.SETTLE + dc.LENGTH
+    decks = {fraction: runs.deck(f"SMASH modulator, DC input at {fraction:+.2f} of full scale",
+                                 folder / f"point{dc.POINTS.index(fraction)}", {"vin_dc": fraction * FULL_SCALE_V},
+                                 record + CHECK_CYCLES, check_pulse(record))
+             for fraction in args.points}
     try:
         runs.run_all(decks.values())
         means = {}
         for fraction, path in decks.items():
-            d1, d2 = codes.read_codes(path.parent / "codes.txt", vdd)
+            d1, d2 = runs.codes_after_reset(path.parent, vdd)
             means[fraction] = dc.triangular_mean((d1 + d2)[runs.RESET_CYCLES + 1:])
     except (runs.RunError, codes.CodeFileError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for index, fraction in enumerate(dc.POINTS):
-        print(f"mean_point{index} = {means[fraction]:.6f}")
+
+    for fraction, mean in means.items():
+        print(f"mean_point{dc.POINTS.index(fraction)} = {mean:.6f}")
+    if sorted(means) != sorted(dc.POINTS):
+        if 0.0 in means:
+            print(f"offset_pct_fs = {100 * means[0.0] / dc.FULL_SCALE:.4f}")
+        print("the nonlinearity and gain error need all five points", file=sys.stderr)
+        return 0
     for name, value in dc.transfer(means).items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -8,11 +8,11 @@ from . import codes, dc, runs
 
 
 def main():
-    path, vdd = Path(os.environ["SIGNOFF_DIR"]) / "codes.txt", float(os.environ["SIGNOFF_VDD"])
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     try:
-        d1, d2 = codes.read_codes(path, vdd)
+        d1, d2 = runs.codes_after_reset(folder, vdd)
         mean = dc.triangular_mean((d1 + d2)[runs.RESET_CYCLES + 1:])
-    except (codes.CodeFileError, ValueError) as error:
+    except (runs.RunError, codes.CodeFileError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"mean_code = {mean:.6f}")

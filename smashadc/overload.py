@@ -9,6 +9,7 @@ import numpy as np
 from . import codes, runs
 
 OVERLOAD_CYCLES = 100
+AFTER_CYCLES = 200  # record after the overload, as in the deck
 U1_RANGE = 0.6    # 3 steps of Q1, volts differential
 U2_RANGE = 0.45   # 3 steps of Q2
 STUCK_RUN = 16    # D2 held at one nonzero code this long is an overload
@@ -33,15 +34,19 @@ def recovery(u1, u2, d2, step):
 
 
 def main():
-    path, vdd = Path(os.environ["SIGNOFF_DIR"]) / "codes.txt", float(os.environ["SIGNOFF_VDD"])
+    folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    step = runs.RESET_CYCLES + OVERLOAD_CYCLES + 1
     try:
-        table = codes.read_table(path)
-        d1, d2 = codes.read_codes(path, vdd)
+        d1, d2 = runs.codes_after_reset(folder, vdd)
+        table = codes.read_table(folder / "codes.txt")
+        if "u1" not in table or "u2" not in table:
+            raise codes.CodeFileError(f"{folder / 'codes.txt'}: no column for u1 or u2")
+        if len(d2) < step + AFTER_CYCLES:
+            raise codes.CodeFileError(f"{len(d2)} samples, the record needs {step + AFTER_CYCLES}")
         u1, u2 = table["u1"], table["u2"]
-    except (codes.CodeFileError, KeyError) as error:
+    except (runs.RunError, codes.CodeFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    step = runs.RESET_CYCLES + OVERLOAD_CYCLES + 1
     overloaded = stuck(d2[:step]).any() or np.abs(u2[:step]).max() > U2_RANGE
     print(f"u1_overload_peak_v = {np.abs(u1[:step]).max():.4f}")
     print(f"u2_overload_peak_v = {np.abs(u2[:step]).max():.4f}")

@@ -1,4 +1,4 @@
-"""Post-processing of the startup bench: settling of every bias and common-mode node to its intended level."""
+"""The startup command bench: bias and common-mode nodes through a supply ramp with the clock running."""
 
 import os
 import re
@@ -7,10 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes
+from . import codes, runs
 
-BAND = 0.05         # settled within 5% of the intended level
+BAND = 0.05      # settled within 5% of the final value, and ending within 5% of the intended one
+RAMP_END = 30e-6
+LEVELS = ("vcm", "xdut.ib_op1", "xdut.ib_ota2", "xdut.ib_q1", "xdut.ib_q2", "xdut.vbp_dac", "xdut.vbn_dac")
 PAIRS = {"u1_cm": ("xdut.u1p", "xdut.u1n"), "u2_cm": ("xdut.u2p", "xdut.u2n")}
+BITS = ("d1_hi", "d1_lo", "d2_hi", "d2_lo")
+BENCH = runs.ROOT / "bench" / "startup.sp"
 
 
 def bare(key):
@@ -24,38 +28,110 @@ def column(table, name):
     raise codes.CodeFileError(f"no column for {name}")
 
 
-def settle(time, wave, intended):
-    """Last time the wave is outside the band around its intended level, and whether it ends inside."""
-    outside = np.abs(wave - intended) > BAND * abs(intended)
-    if outside[-1]:
-        return None
-    return float(time[np.nonzero(outside)[0][-1] + 1]) if outside.any() else 0.0
+def clock_means(time, wave, period=runs.TS):
+    """Time-weighted mean of the wave over each whole clock period of the record."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    count = int(np.floor(time[-1] / period + 1e-9))
+    if count < 2 or np.any(np.diff(time) <= 0):
+        raise codes.CodeFileError("the record holds fewer than two clock periods or its time does not rise")
+    edges = np.arange(count + 1) * period
+    grid = np.union1d(time, edges)
+    values = np.interp(grid, time, wave)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (values[1:] + values[:-1]) / 2)])
+    at_edges = np.interp(edges, grid, area)
+    return np.diff(at_edges) / period
+
+
+def settle(means, final, period=runs.TS):
+    """Time from the start of the ramp until every later clock mean lies within BAND of final."""
+    outside = np.nonzero(np.abs(np.asarray(means) - final) > BAND * abs(final))[0]
+    return float((outside[-1] + 1) * period) if len(outside) else 0.0
 
 
 def measure(folder, vdd):
-    operating = codes.read_table(folder / "operating.txt")
-    ramp = codes.read_table(folder / "startup.txt")
+    """{node: (settle time, final level, intended level)} from the op and ramp runs in folder."""
+    operating = codes.read_table(folder / "op" / "operating.txt")
+    ramp = codes.read_table(folder / "ramp" / "startup.txt")
     time = column(ramp, "time")
-    intended = {bare(name): value[0] for name, value in operating.items() if name != "time"}
-    waves = {name: column(ramp, name) for name in intended}
+    if time[-1] < RAMP_END * (1 - 1e-6):
+        raise codes.CodeFileError(f"the ramp ends at {time[-1] * 1e6:.2f} us, short of {RAMP_END * 1e6:.0f} us")
+    intended = {name: float(column(operating, name)[0]) for name in LEVELS}
+    waves = {name: column(ramp, name) for name in LEVELS}
     for name, (plus, minus) in PAIRS.items():
         # Common-mode loops aim at vcm, which is vdd/2 by construction.
         intended[name] = vdd / 2
         waves[name] = (column(ramp, plus) + column(ramp, minus)) / 2
-    return {name: (settle(time, waves[name], intended[name]), float(waves[name][-1]), intended[name]) for name in intended}
+    found = {}
+    for name, wave in waves.items():
+        means = clock_means(time, wave)
+        found[name] = (settle(means, means[-1]), float(means[-1]), intended[name])
+    return found
+
+
+def codes_per_clock(table, vdd):
+    """(D1, D2) sampled at each clock instant k*ts of the ramp's record."""
+    time = column(table, "time")
+    instants = np.arange(int(time[-1] / runs.TS) + 1) * runs.TS
+    sampled = {name: np.interp(instants, time, column(table, name)) for name in BITS}
+    return (codes.tri_level(sampled["d1_hi"], sampled["d1_lo"], vdd),
+            codes.tri_level(sampled["d2_hi"], sampled["d2_lo"], vdd))
+
+
+def decks(folder):
+    """The operating-point and ramp decks, each run alone because the logic loads once a run."""
+    names = " ".join(LEVELS)
+    pairs = " ".join(node for pair in PAIRS.values() for node in pair)
+    operating = runs.write_deck(folder / "op" / "run.sp", "SMASH modulator, operating point of the start-up rig", [BENCH], [
+        ".control",
+        f"save {names}",
+        "op",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {folder / 'op' / 'operating.txt'} {names}",
+        ".endc",
+        ".end",
+    ])
+    ramp = runs.write_deck(folder / "ramp" / "run.sp", "SMASH modulator, supply ramp with the clock running", [BENCH], [
+        ".control",
+        f"save {names} {pairs} {' '.join(BITS)}",
+        f"tran 20n {RAMP_END:.6g} 0 20n uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {folder / 'ramp' / 'startup.txt'} {names} {pairs}",
+        f"wrdata {folder / 'ramp' / 'codes.txt'} {' '.join(BITS)}",
+        ".endc",
+        ".end",
+    ])
+    return {operating: ("operating.txt",), ramp: ("startup.txt", "codes.txt")}
 
 
 def main():
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     try:
+        planned = decks(folder)
+        runs.run_all(planned, planned)
         found = measure(folder, vdd)
-    except codes.CodeFileError as error:
+        d1, d2 = codes_per_clock(codes.read_table(folder / "ramp" / "codes.txt"), vdd)
+    except (runs.RunError, codes.CodeFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    wrong = [name for name, (time, _, _) in found.items() if time is None]
+    wrong = [name for name, (_, final, intended) in found.items() if abs(final - intended) > BAND * abs(intended)]
+
+    # Codes that never move void the run, unless a node at a wrong level explains them.
+    try:
+        codes.check_moving(d1, d2, runs.RESET_CYCLES + 1)
+        frozen = None
+    except codes.CodeFileError as error:
+        frozen = error
+    if frozen and not wrong:
+        print(f"error: {frozen}", file=sys.stderr)
+        return 1
+
     for name, (time, final, intended) in found.items():
-        state = "wrong final level" if time is None else f"settled at {time * 1e6:.2f} us"
+        state = "wrong final level" if name in wrong else f"settled at {time * 1e6:.2f} us"
         print(f"node {name}: final {final:.4f} V, intended {intended:.4f} V, {state}")
+    if frozen:
+        print(f"the modulator did not run: {frozen}")
     print(f"wrong_nodes = {len(wrong)}")
     if not wrong:
         print(f"settle_us = {max(time for time, _, _ in found.values()) * 1e6:.3f}")
