@@ -1,7 +1,9 @@
 dac cell matching and edges
 .include ../circuit/bias.spice
 .include ../circuit/dac_cell.spice
-.param ts=488.28n iu=1.5625u
+.param ts=488.28125n iu=1.5625u
+* The edge figures need tighter settings than the whole-modulator runs.
+.option reltol=1e-4
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -12,17 +14,14 @@ Vota2 ib_ota2 0 0.4
 Vq1 ib_q1 0 0.45
 Vq2 ib_q2 0 0.45
 
-* CLOCK AND CODE FLOPS
-* The flops take the inverted clock, so the codes change on the falling edge at (k + 0.5) ts as in the loop.
-Vclk clk0 0 pulse(0 {vdd} 0 100p 100p {ts/2-100p} {ts})
-Xck clkb clk0 vdd 0 sg13g2_inv_1
-Vda da 0 pwl(0 0 {0.8*ts} 0 {0.8*ts+100p} {vdd} {1.8*ts} {vdd} {1.8*ts+100p} 0)
-Xtl zero vdd 0 sg13g2_tielo
-Xth one vdd 0 sg13g2_tiehi
-Xfah a_hi a_hib clkb da one vdd 0 sg13g2_dfrbp_1
-Xfal a_lo a_lob clkb zero one vdd 0 sg13g2_dfrbp_1
-Xfbh b_hi b_hib clkb one one vdd 0 sg13g2_dfrbp_1
-Xfbl b_lo b_lob clkb zero one vdd 0 sg13g2_dfrbp_1
+* CODES
+* Logic-level sources with 0.1 ns ramps stand in for the dac_bridge of dem. The codes change
+* on the falling clock edges at (k + 0.5) ts. Cell A is +1 for one clock from 1.5 ts, cell B
+* is +1 from 0.5 ts on.
+Vahi a_hi 0 pwl(0 0 {1.5*ts} 0 {1.5*ts+100p} {vdd} {2.5*ts} {vdd} {2.5*ts+100p} 0)
+Valo a_lo 0 0
+Vbhi b_hi 0 pwl(0 0 {0.5*ts} 0 {0.5*ts+100p} {vdd})
+Vblo b_lo 0 0
 
 * CELLS INTO AMMETERS AT VCM
 Vap ap 0 {vdd/2}
@@ -36,7 +35,7 @@ XB vdd 0 b_hi b_lo bp bn bd vbp vbn dac_cell
 
 .control
 set num_threads=1
-save i(vap) i(van) i(vbp) i(vbn) a_hi
+save i(vap) i(van) i(vbp) i(vbn)
 tran 50p 1953n
 * signs chosen so that a conducting element reads positive
 let ia_n = -i(vap)
@@ -51,16 +50,27 @@ meas tran ibp find ib_p at=1123n
 let mismatch_pct = 100 * ((ian + iap) - (ibn + ibp)) / 2 / 1.5625e-6
 print mismatch_pct
 
-* edges: delay from the falling clock edge to half of the static current
-meas tran t_on when ia_n=0.5*ian rise=1 from=684n
-meas tran t_off when ia_n=0.5*ian fall=1 from=1172n
-let edge_ps = 1e12 * abs((t_on - 732.47e-9) - (t_off - 1220.75e-9))
-print edge_ps
+* charge of the one-clock pulse of each element of A against its static current times ts, in percent of Iu ts
+meas tran qn_on integ ia_n from=610.3515625n to=976.5625n
+meas tran qn_off integ ia_n from=976.5625n to=1342.7734375n
+meas tran qp_on integ ia_p from=610.3515625n to=976.5625n
+meas tran qp_off integ ia_p from=976.5625n to=1342.7734375n
+let charge_error_n_pct = 100 * (qn_on + qn_off - ian * 488.28125e-9) / (1.5625e-6 * 488.28125e-9)
+let charge_error_p_pct = 100 * (qp_on + qp_off - iap * 488.28125e-9) / (1.5625e-6 * 488.28125e-9)
+let charge_error_pct = (charge_error_n_pct + charge_error_p_pct) / 2
 
-* charge_error_pct: charge of the one-period pulse of A's NMOS element, from 1.25 ts to 2.75 ts, against its static current times ts, in percent of Iu ts
-meas tran qa integ ia_n from=610n to=1343n
-let charge_error_pct = 100 * (qa - ian * 488.28e-9) / (1.5625e-6 * 488.28e-9)
-print charge_error_pct
-print ian iap ibn ibp t_on t_off
+* edges: each delay is taken from the charge of its half of the pulse, so that the gate feedthrough
+* spikes of the switches, which are ten times the element current, cancel between turn-on and turn-off
+let delay_n_on_ps = 1e12 * (244.140625e-9 - qn_on / ian)
+let delay_n_off_ps = 1e12 * (qn_off / ian - 244.140625e-9)
+let delay_p_on_ps = 1e12 * (244.140625e-9 - qp_on / iap)
+let delay_p_off_ps = 1e12 * (qp_off / iap - 244.140625e-9)
+let edge_n_ps = delay_n_on_ps - delay_n_off_ps
+let edge_p_ps = delay_p_on_ps - delay_p_off_ps
+let edge_ps = (abs(edge_n_ps) + abs(edge_p_ps) + abs(abs(edge_n_ps) - abs(edge_p_ps))) / 2
+print delay_n_on_ps delay_n_off_ps delay_p_on_ps delay_p_off_ps
+print edge_n_ps edge_p_ps edge_ps
+print charge_error_n_pct charge_error_p_pct charge_error_pct
+print ian iap ibn ibp
 .endc
 .end
