@@ -1,7 +1,7 @@
 * START-UP RIG
 * smashadc/startup.py runs the operating point and the supply ramp of this circuit
 * in separate ngspice runs, because the co-simulated logic loads once a run.
-.param ts=488.28125n tramp=2u reset_cycles=30 vin_dc=0.25
+.param ts=488.28125n tramp=2u reset_cycles=30 vin_dc=0.25 clock_on=1
 .include ../circuit/smash.spice
 .option klu
 
@@ -17,13 +17,15 @@ Ibias vdd ibias 5u
 * after 30 clocks. A DC input of half full scale starts with rst_n, so the bias and
 * common-mode loops settle while the codes and DACs switch. At zero input the codes
 * can stay at zero, which would hide a logic that failed to load. The operating
-* point has the clock and rst_n low and no differential input.
-Vclock clock_source 0 PULSE(0 {vdd} {4.25*ts} 1n 1n {ts/2-1n} {ts})
+* point has the clock and rst_n low and no differential input. With clock_on=0
+* the clock and rst_n stay low through the ramp, which shows the bias and
+* common-mode loops starting alone.
+Vclock clock_source 0 PULSE(0 {clock_on*vdd} {4.25*ts} 1n 1n {ts/2-1n} {ts})
 Rclock clock_source clk 50
-Vreset reset_source 0 PWL(0 0 {reset_cycles*ts} 0 {reset_cycles*ts+1n} {vdd})
+Vreset reset_source 0 PWL(0 0 {reset_cycles*ts} 0 {reset_cycles*ts+1n} {clock_on*vdd})
 Rreset reset_source rst_n 1k
-Vinp inp_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2} {reset_cycles*ts} {vdd/2} {reset_cycles*ts+20n} {vdd/2+vin_dc/2})
-Vinn inn_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2} {reset_cycles*ts} {vdd/2} {reset_cycles*ts+20n} {vdd/2-vin_dc/2})
+Vinp inp_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2} {reset_cycles*ts} {vdd/2} {reset_cycles*ts+20n} {vdd/2+clock_on*vin_dc/2})
+Vinn inn_source 0 DC {vdd/2} PWL(0 0 {tramp} {vdd/2} {reset_cycles*ts} {vdd/2} {reset_cycles*ts+20n} {vdd/2-clock_on*vin_dc/2})
 Rsourcep inp_source inp 10k
 Rsourcen inn_source inn 10k
 

@@ -1,91 +1,94 @@
 Simulation cost
 ===============
 
-The plan counted one 450-clock transient of the whole modulator as three minutes, about
-0.4 s a clock, from 400 devices at 2 us an evaluation and 250 timepoints a clock. The
-first circuit is far slower than that, so the plan's CI budget does not hold.
+Every whole-modulator run simulates the analog blocks as transistors and co-simulates
+dem from ``rtl/dem.sv`` under Icarus (d_cosim). The transistor-level dem of the first
+circuit (620 MOS of standard cells) cost about 15 s a clock and stopped at flip-flop clock
+edges, so it left the modulator's runs. Its gate netlist is still checked against the RTL
+in the ``logic`` bench.
 
-Measured cost
--------------
+Cost of a clock
+---------------
 
-All runs are ngspice 45 through ``signoff sim`` on this machine, one thread a run, with
-the options of ``signoff/smash.toml``.
+All figures are ngspice 45 through ``signoff sim``, one thread a run, on this machine
+while other runs shared its cores (repeats agree within about 5%). The settings are those
+of ``signoff/smash.toml``: gear, ``reltol=1e-3``, KLU, ``xtrtol=7`` and a 20 ns step
+limit. The run is 150 clocks of the -3 dBFS sine at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Devices
-     - Result
-   * - Chain of 100 inverters, 100 ns, 10 ps step
-     - 200 MOS
-     - 4.8 us of model evaluation a transistor a Newton iteration
-   * - ``dem`` alone with its clock buffers, codes from sources, 10 clocks
-     - 620 MOS
-     - 35 s to 56 s, about 180 timepoints and 6 iterations a timepoint a clock
-   * - Two quantizers alone, 10 clocks
-     - about 180 MOS
-     - 5 s to 11 s
-   * - Bias, loop1 and loop2 with the codes held, 6 clocks
-     - about 230 MOS
-     - 0.6 s
-   * - Four kit flip-flops (sg13g2_dfrbpq_1) in a chain, 40 clocks
-     - 128 MOS
-     - 21 s, about 110 timepoints and 6 iterations a timepoint a clock
-   * - Whole modulator, reset, 24 clocks
-     - about 1000 MOS, 3670 equations
-     - about 15 s a clock
+     - s a clock
+     - timepoints a clock
+     - iterations a timepoint
+   * - modulator, first DAC cell (three runs)
+     - 3.08, 2.99, 2.71
+     - 101.7
+     - 4.67
+   * - bench clock held at 0
+     - 0.34
+     - 24.9
+     - 2.28
+   * - quantizer clocks held, codes frozen
+     - 1.74
+     - 70.4
+     - 3.89
+   * - DAC codes held at 0, loops open
+     - 2.47
+     - 98.9
+     - 4.47
+   * - step limit 100 ns instead of 20 ns
+     - 2.51
+     - 87.8
+     - 5.05
+   * - ``bypass=1``
+     - 2.81
+     - 101.7
+     - 4.67
+   * - ``reltol=1e-4``
+     - 5.26
+     - 215.3
+     - 3.75
+   * - first DAC cell against the present one, side by side at phase 45
+     - 2.81, 2.60
+     - 102.2, 102.5
+     - 4.66, 4.65
 
-The standard cells of ``dem`` are two thirds of the devices, and every clock edge costs
-tens of timepoints of several Newton iterations each. A whole-modulator clock therefore
-costs about 40 times the plan's figure.
+Device loading is 89% of the analysis time, and a PSP MOS costs about 6.5 us an
+evaluation against 2.5 us for an rppd and next to nothing for a cap_cmim (a deck of 100
+devices each), so the cost of an iteration follows the MOS count. Of the 475 Newton
+iterations of a clock, the clock edges and the logic with the quantizers idle take 217,
+the quantizer decisions and all that follows them 201, the DAC code edges 33 at most and
+the analog floor 57. About 34 timepoints a clock fall within 2 ns of a clock edge and about
+22 elsewhere, where the 20 ns limit alone asks for 24.
 
-Consequences
-------------
+The present DAC cell (26 MOS, gates only on its code inputs) took the modulator from 386
+to 362 MOS and saved about 7% a clock. ``bypass=1`` changed nothing at all. A 100 ns step
+limit saved 7% of the iterations but moved U1 by 0.54 mV rms against a ``reltol=1e-4``
+reference, against 0.34 mV for the 20 ns limit, so it was not taken. A 50 ns limit, no
+limit and ``chgtol=1e-13`` each stopped the run.
 
-- The 2632-clock sine run would take about 11 hours, and the plan's full sign-off set
-  (three sine runs, fifteen DC points, twelve mismatch runs) about 30 CPU hours. CI
-  stops at two hours on 8 cores.
-- The whole-modulator benches that do not fit (``sine``, ``sine_split``, ``dc_transfer``,
-  ``dc_zero``, ``overload``) live in ``bench/long.toml`` and run by ``make``. Their rows
-  stay on ``signoff/pending`` until the cost comes down.
-- ``sine_split`` runs the 2560-sample record as eight segments side by side. Each segment
-  starts from reset and settles for 20 clocks before its 320 samples, with the tone's phase
-  set so that the shares join into one coherent record. The joins add a small high-passed
-  error where the integrator states of two segments differ.
+The cost is therefore about 2.6 s a clock against the budget of 1 s, and the clocked
+quantizers and the clock tree are where it goes.
 
-Simulator settings
-------------------
+Stops
+-----
 
-Transients of this kit's standard cells stop with "timestep too small" at clock or data
-edges. Four flip-flops alone stop under ``reltol=1e-3``. dem alone stopped under the
-default settings, ``reltol=1e-3``, ``reltol=5e-3`` with looser ``abstol`` and ``vntol``,
-trapezoidal and backward-Euler integration, and ``gmin=1e-10``, and ran 40 clocks under
-gear with ``reltol=1e-4`` and ``itl4=100``, or with KLU, at 6 s to 9 s a clock. The whole
-modulator under the settings of ``signoff/smash.toml`` (gear, ``reltol=1e-4``,
-``trtol=1``, ``itl4=100``, ``vntol=1e-4``, ``rshunt=1e9``, 20 ns step limit) ran 24
-clocks once and stopped at 17 us to 24 us in seven of eight ``sine_split`` segments.
-Two 150-clock runs stopped at 24 us and 32 us. The stops move with the step history and
-with the linear solver's pivoting, not with the circuit's state, which points at the
-convergence of the kit's transistor model in ngspice rather than at a fault of the
-circuit. In the smallest case that stops, four flip-flops at ``reltol=1e-3``, an internal
-stack node between two off NMOS devices had drifted to -77 mV over 20 ns steps before the
-clock edge at which Newton failed, and the stop named that node. The same chain of the kit's other
-flip-flop (sg13g2_dfrbp_1) stopped at the same clock edge. Holding every node with
-``rshunt=1e8`` let that case finish 80 clocks, and is the setting of ``bench/long.toml``.
-Under it all eight ``sine_split`` segments stopped, between 25 us and 54 us (22 to 81
-clocks after rst_n rose), six of them naming rst_n. Runs of 150 clocks with
-``reltol=1e-3`` and ``trtol=50``, or with trapezoidal integration, stopped sooner.
-The block benches of CI finish under the settings of ``signoff/smash.toml``.
+Whole-modulator transients still stop with "timestep too small", always at a rising clock
+edge where the quantizers decide, never at a DAC edge. A soak of eight runs of the -3 dBFS
+sine at eight phases, with the bench clock's edges at 2 ns, to 50 us (about 72 clocks after
+the release of rst_n) stopped six times at tt before any change to the comparator. Six of
+the 150-clock cost runs stopped as well, at 10.4 us to 58.2 us. The stops repeat at the same
+instant for the same deck.
 
-The runs start from zero with ``uic`` and a 1 us supply ramp, because the operating point
-of the clocked loops needs source stepping and took three minutes.
+Consequences for CI
+-------------------
 
-Sign-off run
-------------
-
-``signoff run signoff/smash.toml -j 3`` took 19 minutes on this machine while eight other
-ngspice runs shared its cores, with the two planted faults taking 169 s of it. The whole
-of ``.ci/run`` on a fresh clone, with an empty HOME and three other ngspice runs on the
-machine, took 9 minutes 55 seconds: 493 s for the rows and 75 s for the faults. A second
-one, with six other ngspice runs on the machine, took 10 minutes 55 seconds.
+The sign-off set of the plan (three continuous sines of 2632 clocks, fifteen DC points and
+twelve mismatch runs of 494 clocks, about 21,000 clocks) would take about 15 CPU hours at
+2.6 s a clock, and one tt sine alone about two hours, against CI's limit of two hours on 8
+cores. The sine and the DC benches therefore run from ``bench/long.toml`` by make
+(``make sine``, ``make dc-transfer``, ``make dc-zero``) and their rows stay on
+``signoff/pending``. CI keeps the block benches, the logic bench, the clocked start-up and
+the short whole-modulator runs (overload and recovery from reset).

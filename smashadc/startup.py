@@ -1,5 +1,6 @@
-"""The startup command bench: bias and common-mode nodes through a supply ramp with the clock running."""
+"""The startup command benches: bias and common-mode nodes through a supply ramp, with the clock running or held."""
 
+import argparse
 import os
 import re
 import sys
@@ -77,7 +78,7 @@ def codes_per_clock(table, vdd):
             codes.tri_level(sampled["d2_hi"], sampled["d2_lo"], vdd))
 
 
-def decks(folder):
+def decks(folder, clock_on=True):
     """The operating-point and ramp decks, each run alone because the logic loads once a run."""
     names = " ".join(LEVELS)
     pairs = " ".join(node for pair in PAIRS.values() for node in pair)
@@ -91,7 +92,8 @@ def decks(folder):
         ".endc",
         ".end",
     ])
-    ramp = runs.write_deck(folder / "ramp" / "run.sp", "SMASH modulator, supply ramp with the clock running", [BENCH], [
+    ramp = runs.write_deck(folder / "ramp" / "run.sp", "SMASH modulator, supply ramp", [BENCH], [
+        f".param clock_on={int(clock_on)}",
         ".control",
         f"save {names} {pairs} {' '.join(BITS)}",
         f"tran 20n {RAMP_END:.6g} 0 20n uic",
@@ -105,10 +107,15 @@ def decks(folder):
     return {operating: ("operating.txt",), ramp: ("startup.txt", "codes.txt")}
 
 
-def main():
+def main(argv=()):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--clock", choices=("running", "held"), default="running",
+                        help="held keeps the clock and rst_n low through the ramp")
+    args = parser.parse_args(argv)
+    clock_on = args.clock == "running"
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     try:
-        planned = decks(folder)
+        planned = decks(folder, clock_on)
         runs.run_all(planned, planned)
         found = measure(folder, vdd)
         d1, d2 = codes_per_clock(codes.read_table(folder / "ramp" / "codes.txt"), vdd)
@@ -117,10 +124,11 @@ def main():
         return 1
     wrong = [name for name, (_, final, intended) in found.items() if abs(final - intended) > BAND * abs(intended)]
 
-    # Codes that never move void the run, unless a node at a wrong level explains them.
+    # Codes that never move void a clocked run, unless a node at a wrong level explains them.
     try:
-        codes.check_moving(d1, d2, runs.RESET_CYCLES + 1)
         frozen = None
+        if clock_on:
+            codes.check_moving(d1, d2, runs.RESET_CYCLES + 1)
     except codes.CodeFileError as error:
         frozen = error
     if frozen and not wrong:
@@ -139,4 +147,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -107,7 +107,7 @@ def command(tmp_path, monkeypatch):
     for name, outputs in (("op", ("operating.txt",)), ("ramp", ("startup.txt", "codes.txt"))):
         (tmp_path / name).mkdir()
         planned[tmp_path / name / "run.sp"] = outputs
-    monkeypatch.setattr(startup, "decks", lambda folder: planned)
+    monkeypatch.setattr(startup, "decks", lambda folder, clock_on=True: planned)
     monkeypatch.setattr(runs.subprocess, "Popen", StagedNgspice)
     return tmp_path
 
@@ -172,3 +172,9 @@ def test_short_ramp_fails(command):
     staged = command / "staged" / "ramp" / "startup.txt"
     staged.write_text("\n".join(staged.read_text().splitlines()[:1000]) + "\n")
     assert startup.main() == 1
+
+
+def test_held_clock_accepts_codes_that_never_move(command, capsys):
+    write_runs(command, codes_move=False)
+    assert startup.main(["--clock", "held"]) == 0
+    assert figures(capsys.readouterr().out)["wrong_nodes"] == "0"
