@@ -39,50 +39,35 @@ module dem (
   assign sum_next = swap ? sum - diff : sum + diff;
 
   // FALLING-EDGE REGISTERS
-  logic a_hi_q, a_lo_q, b_hi_q, b_lo_q, e_hi_q, e_lo_q, c_hi_q, c_lo_q;
-
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sum    <= '0;
-      a_hi_q <= 1'b0;
-      a_lo_q <= 1'b0;
-      b_hi_q <= 1'b0;
-      b_lo_q <= 1'b0;
-      e_hi_q <= 1'b0;
-      e_lo_q <= 1'b0;
-      c_hi_q <= 1'b0;
-      c_lo_q <= 1'b0;
+      sum  <= '0;
+      a_hi <= 1'b0;
+      a_lo <= 1'b0;
+      b_hi <= 1'b0;
+      b_lo <= 1'b0;
+      e_hi <= 1'b0;
+      e_lo <= 1'b0;
+      c_hi <= 1'b0;
+      c_lo <= 1'b0;
     end else begin
-      sum    <= sum_next;
-      a_hi_q <= (swap ? d2 : d1) > 0;
-      a_lo_q <= (swap ? d2 : d1) < 0;
-      b_hi_q <= (swap ? d1 : d2) > 0;
-      b_lo_q <= (swap ? d1 : d2) < 0;
-      e_hi_q <= d1 > 0;
-      e_lo_q <= d1 < 0;
-      c_hi_q <= d2 > 0;
-      c_lo_q <= d2 < 0;
+      sum  <= sum_next;
+      a_hi <= (swap ? d2 : d1) > 0;
+      a_lo <= (swap ? d2 : d1) < 0;
+      b_hi <= (swap ? d1 : d2) > 0;
+      b_lo <= (swap ? d1 : d2) < 0;
+      e_hi <= d1 > 0;
+      e_lo <= d1 < 0;
+      c_hi <= d2 > 0;
+      c_lo <= d2 < 0;
     end
   end
 
-  // DAC CODES
-  // While rst_n is low the DACs follow the quantizers directly, with A = D1 and
-  // B = D2, so both loops stay closed and their integrators in range through reset.
-  // Only the output codes and the running sum are held at zero.
-  assign a_hi = rst_n ? a_hi_q : d1 > 0;
-  assign a_lo = rst_n ? a_lo_q : d1 < 0;
-  assign b_hi = rst_n ? b_hi_q : d2 > 0;
-  assign b_lo = rst_n ? b_lo_q : d2 < 0;
-  assign e_hi = rst_n ? e_hi_q : d1 > 0;
-  assign e_lo = rst_n ? e_lo_q : d1 < 0;
-  assign c_hi = rst_n ? c_hi_q : d2 > 0;
-  assign c_lo = rst_n ? c_lo_q : d2 < 0;
-
   // OUTPUT CODES
   // The outputs share the DACe and DAC2 registers and are buffered after synthesis.
-  assign d1_hi = e_hi_q;
-  assign d1_lo = e_lo_q;
-  assign d2_hi = c_hi_q;
-  assign d2_lo = c_lo_q;
+  assign d1_hi = e_hi;
+  assign d1_lo = e_lo;
+  assign d2_hi = c_hi;
+  assign d2_lo = c_lo;
 
 endmodule

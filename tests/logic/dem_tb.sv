@@ -87,22 +87,14 @@ module dem_tb;
       $display("dem_tb: %0.1f ns: %s", $realtime, what);
   endtask
 
-  // While reset is held the output codes are zero and the DACs follow the
-  // quantizers with A = D1 and B = D2.
-  task automatic check_reset(input string phase);
-    int d1, d2;
+  task automatic check_zero(input string phase);
     checks++;
-    d1 = code(q1_hi, q1_lo);
-    d2 = code(q2_hi, q2_lo);
     if (!known_outputs()) begin
       unknowns++;
       $display("dem_tb: %0.1f ns: unknown output %s", $realtime, phase);
-    end else if ({d1_hi, d1_lo, d2_hi, d2_lo} != '0)
-      report($sformatf("nonzero output code %s", phase));
-    else if (code(a_hi, a_lo) != d1 || code(e_hi, e_lo) != d1 ||
-             code(b_hi, b_lo) != d2 || code(c_hi, c_lo) != d2 ||
-             (a_hi && a_lo) || (b_hi && b_lo) || (e_hi && e_lo) || (c_hi && c_lo))
-      report($sformatf("DAC codes do not follow D1=%0d D2=%0d %s", d1, d2, phase));
+    end else if ({a_hi, a_lo, b_hi, b_lo, e_hi, e_lo, c_hi, c_lo,
+                  d1_hi, d1_lo, d2_hi, d2_lo} != '0)
+      report($sformatf("nonzero code %s", phase));
   endtask
 
   task automatic check_outputs;
@@ -147,7 +139,7 @@ module dem_tb;
     if (rst_n === 1'b1)
       check_outputs();
     else
-      check_reset("while reset is held");
+      check_zero("while reset is held");
   end
 
   task automatic cycle(input int d1, input int d2);
@@ -165,7 +157,7 @@ module dem_tb;
   task automatic pulse_reset;
     @(posedge clk);
     #20 rst_n = 1'b0;
-    #1 check_reset("just after reset is asserted");
+    #1 check_zero("just after reset is asserted");
     model_reset();
     repeat (2) cycle(1, -1);
     @(posedge clk);
@@ -179,7 +171,7 @@ module dem_tb;
 
     // RESET HELD FROM POWER-UP
     rst_n = 1'b0;
-    #1 check_reset("at power-up with reset held");
+    #1 check_zero("at power-up with reset held");
     repeat (4) random_cycle();
     @(posedge clk);
     #10 rst_n = 1'b1;
