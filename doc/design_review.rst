@@ -21,8 +21,8 @@ built, and the item is on ``signoff/pending``.
        10% low and the input current exceeds the DAC range.
      - high
      - DAC range is 1.25 times full scale (code 1.6 at full scale, Iu = 1.56 uA, C1 = 7.6 pF).
-     - ``overload`` (own row ``overload_recovery``) at every corner, ``dc_transfer`` at
-       fast_hot. The model's level sweep is not yet built.
+     - ``overload`` (own row ``overload_recovery``) at every corner. ``dc_transfer`` at
+       fast_hot is a make target, and the model's level sweep is not yet built.
    * - R2
      - Mismatch between the two first-loop DAC cells adds the clipped part of the signal
        unshaped, which gives harmonics above about -4 dBFS.
@@ -76,8 +76,8 @@ built, and the item is on ``signoff/pending``.
      - high
      - Offset takes dc_transfer's zero point, power comes from the typical sine run and the
        mismatch run has 12 samples.
-     - The cost of a whole-modulator cycle is recorded in ``doc/runtime.rst``. It is far
-       above the plan's figure, which reopens this finding.
+     - The cost of a whole-modulator clock and its profile are in ``doc/runtime.rst``. At
+       about 2.6 s a clock against the plan's 0.4 s the finding stays open (see C3).
    * - S1
      - The quantizer ladder divided vdd, so at slow_cold the Q2 spacing fell against a fixed
        I2 while Rz2 and C2 rose, and loop 2 approached a pole at -1.
@@ -100,18 +100,22 @@ built, and the item is on ``signoff/pending``.
      - high
      - One continuous transient per corner, 2560 samples after settling. The segmented
        bench and its code were removed.
-     - ``sine`` is one transient at every corner.
+     - ``sine`` of ``bench/long.toml`` (``make sine``) is one transient. It does not yet
+       finish (C5).
    * - C2
      - An unknown band at the clock bridge clocks dem twice when a timepoint falls inside
        it, which undoes the mismatch shaping.
      - medium
      - Every adc_bridge input of the co-simulated dem reads at one threshold, vdd/2.
-     - ``sine`` saves the four cell codes and rebuilds the running sum of (B - A) from them
-       (own row ``dem_sum``, within +-2, at every corner).
+     - ``sine`` of ``bench/long.toml`` saves the four cell codes and rebuilds the running
+       sum of (B - A) from them (own row ``dem_sum``, within +-2), tested in
+       ``tests/test_sine.py``. No sine has finished yet (C5).
    * - C3
      - The CI set at 2 s a clock needs about 110 of CI's 120 minutes.
      - high
-     - The cost of a clock was brought down from its measured profile (``doc/runtime.rst``).
+     - Bring the cost of a clock to 1 s or less from its measured profile. Not reached:
+       the DAC cell lost a fifth of its devices, which saved 7%, and a clock still costs
+       about 2.6 s, so the sine and DC benches are make targets and their rows are pending.
      - ``doc/runtime.rst``: the cost per clock, its profile and the time of a clean CI run.
    * - C4
      - If the co-simulation fails to load, every code stays at zero and the DC rows read a
@@ -125,5 +129,6 @@ built, and the item is on ``signoff/pending``.
    * - C5
      - One clean run does not show that the "timestep too small" stops are gone.
      - medium
-     - The cause of the stops was found and fixed in the comparator (``doc/notes/quantizer.md``).
-     - The soak of ``doc/runtime.rst`` and the CI set itself.
+     - Find the cause of each stop and fix it. Not done yet: the stops fall at rising clock
+       edges where the quantizers decide, and six of eight soak runs at tt stopped.
+     - The soak of ``doc/runtime.rst``; the stops stand on ``signoff/pending``.

@@ -17,16 +17,19 @@ digital cancellation filter. The target is a peak SNDR of 74 dB.
 ```
 
 Every analog block is a hand-written SPICE subcircuit on sg13_lv devices, rppd and
-cap_cmim (`circuit/`). The in-loop logic `dem` is SystemVerilog (`rtl/dem.sv`),
-synthesised by Yosys onto the kit's standard cells into `circuit/dem.spice`, which the
-modulator simulates at transistor level.
+cap_cmim (`circuit/`). The in-loop logic `dem` is SystemVerilog (`rtl/dem.sv`). In every
+whole-modulator run it is co-simulated from the RTL under Icarus (d_cosim), with bridges
+that read at vdd/2 and drive only the DAC cells' own input gates and the kit buffers of the
+output pins (`circuit/dem.spice`). Its gate netlist from Yosys on the kit's standard cells
+is checked against the RTL in the logic bench.
 
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet, and the model is not built)
-and names the run that made it. "CI" means the bench of `signoff/smash.toml` in
-`signoff run`, at the commit that carries this table. Noise is an estimate from .noise,
-because ngspice devices are silent in transient.
+and names the run that made it. "CI" means a bench of `signoff/smash.toml` in `signoff run`
+at the commit that carries this table. "make" means a bench of `bench/long.toml`, run once
+by its make target at that commit. Noise is an estimate from .noise, because ngspice devices
+are silent in transient.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
@@ -34,25 +37,27 @@ because ngspice devices are silent in transient.
 | first op-amp, common-mode phase margin | 67.7° | 72.6° | 63.3° | ≥ 50° | schematic, CI `stb_loop1` |
 | second integrator, differential phase margin | 95.8° | 97.7° | 95.2° | ≥ 50° | schematic, CI `stb_loop2` |
 | second OTA, common-mode phase margin | 83.2° | 85.8° | 80.6° | ≥ 50° | schematic, CI `stb_loop2` |
-| start-up, bias and common-mode nodes within 5% | 11.0 us | 14.5 us | 7.1 us | ≤ 20 us | schematic, CI `startup` |
-| nodes ending away from their intended level | 0 | 0 | 0 | 0 | schematic, CI `startup` |
+| start-up from zero, clock held, bias and common-mode nodes within 5% | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us | schematic, CI `startup` |
+| nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | schematic, CI `startup` |
+| start-up from zero with the clock running | 14.2 us | 13.7 us | stops at a clock edge | ≤ 20 us | schematic, CI `startup_clocked` |
 | input-referred noise, 1 Hz to 8 kHz, worst of codes +2 and 0 | 25.1 uVrms | 24.5 uVrms | 25.8 uVrms | ≤ 40 uVrms | schematic, .noise estimate, CI `noise` |
 | share of the DAC bias lines in that noise | 14.1 uVrms | 14.7 uVrms | 13.0 uVrms | budget 9 uVrms | schematic, .noise estimate, CI `noise` |
-| cell A against cell B current, 3 sigma of 12 samples | -0.61% to +0.77% | | | ±1% | schematic, CI `dac_match` |
-| DAC turn-on against turn-off | 54 ps | 64 ps | 17 ps | ≤ 100 ps | schematic, CI `dac_match` |
+| cell A against cell B current, 3 sigma of 12 samples | -0.41% to +0.47% | | | ±1% | schematic, CI `dac_match` |
+| DAC turn-on against turn-off, from charge | 22 ps | 49 ps | 44 ps | ≤ 100 ps | schematic, CI `dac_match` |
 | dem against its reference model, RTL and gates | 0 failures | | | 0 | Icarus, CI `logic` |
 | unknown outputs after reset | 0 | | | 0 | Icarus, CI `logic` |
-| in-band SQNDR of D1+D2, -3 dBFS | not measured | not measured | not measured | ≥ 74 dB | whole-modulator transient does not finish yet |
+| co-simulation ports out of the module's order | 0 | | | 0 | CI `logic` |
+| clocks to recover after 100 clocks at 1.2 times full scale | 0 | 0 (no overload reached) | 123 | ≤ 20 (own row) | schematic, CI `overload` |
+| clocks to track after full scale applied through reset | 45 | 28 | stops at 27.5 us | ≤ 20 (own row) | schematic, CI `reset_recovery` |
+| in-band SQNDR of D1+D2, -3 dBFS | stops at 51.4 us | not run | not run | ≥ 74 dB | schematic, make `sine` |
+| offset, nonlinearity, mismatch offset | not measured | | | | make `dc-transfer`, `dc-zero` |
 | power, running | not measured | | | ≤ 300 uW | from the sine run |
-| supply current after start-up, clock stopped | 164 uA (197 uW) | | | | schematic, a 30 us start-up transient with the supply current saved, run once outside CI from a deck that is not in the project (`doc/notes/modulator.md`) |
-| offset, nonlinearity, mismatch offset | not measured | | | | `dc_transfer`, `dc_zero` |
 
-The whole-modulator transients (`bench/long.toml`) cost about 15 s a clock on this
-machine and stop with "timestep too small" partway (`doc/runtime.rst`), so the rows that
-rest on them are not yet measured. Block figures that no row judges, such as the op-amp
-gain and the quantizer thresholds, are in `doc/notes/`. Rows of the specification that
-are not met or not yet measured are listed, with their reasons, in `signoff/pending`,
-which CI prints.
+Whole-modulator transients cost about 2.6 s a clock on one core and still stop with
+"timestep too small" at clock edges where the quantizers decide (`doc/runtime.rst`), so
+the sine and the DC rows are not measured and stand on `signoff/pending` with their
+reasons. Block figures that no row judges, such as the op-amp gain and the quantizer
+thresholds, are in `doc/notes/`.
 
 ## Ports
 
@@ -70,20 +75,23 @@ which CI prints.
 
 The two commands below do all the set-up on a fresh machine of this kind (the kit under
 `$PDK_ROOT`, ngspice, Yosys, Icarus Verilog and `signoff` on the PATH). They create a
-Python environment in `build/venv` from `requirements.txt`.
+Python environment in `build/venv` from `requirements.txt` and compile the co-simulated
+logic into `build/dem/dem.vvp`.
 
 | command | what it does |
 | --- | --- |
-| `make sine` | main job: the -3 dBFS sine at typical as eight side-by-side segments of 371 clocks, SQNDR of D1+D2 in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. At the cost in `doc/runtime.rst` this takes over an hour on 8 cores, and today the segments stop partway (see Results) |
+| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. At 2.6 s a clock it needs about two hours, and today it stops at 51.4 us (see Results) |
 | `make test` | pytest of the measurement code, then `signoff run signoff/smash.toml` |
 
-`make dc-transfer`, `make dc-zero`, `make overload` and `make sine-full` run the other
-whole-modulator benches, which are too long for CI (`doc/runtime.rst`).
+`make dc-transfer`, `make dc-zero`, `make overload`, `make reset-recovery` and
+`make sine-precise` (the tt sine at `reltol=1e-4`) run the other whole-modulator benches one
+at a time.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the
-locked limits (`signoff/smash.limits.toml`, a copy of the locked file) over the corners
+locked limits (`signoff/smash.limits.toml`, a copy of the locked file, and
+`signoff/loop1.limits.toml`, whose configuration comes with the drawn core) over the corners
 tt, slow_cold and fast_hot. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`.
 

@@ -69,3 +69,27 @@ the right signs; it is far too short for a spectrum.
   the DAC2 registers, so DAC2 also had its hi and lo switches on together. dem now decodes
   each quantizer first and registers the decoded code, so such a pair reads as code 0.
   The logic bench drives such pairs and failed 3 checks on the old RTL.
+- With full scale applied through reset, the codes took 27 clocks after the release of
+  rst_n to track the input (reset_recovery, tt, 159 clocks), against 20. The codes are
+  held at zero during reset, so both integrators run open into their rails (U1 at 1.17 V,
+  U2 at 1.12 V at the release), and U1 then unwinds at 0.4 units a clock. We let the DACs
+  follow the quantizers directly while rst_n was low, with A = D1 and B = D2, to keep the
+  loops closed. That read 28 clocks at tt and 26 at slow_cold, with U2 still at 1.13 V at
+  the release. In that mode the DACs switch half a clock early, a timing loop 2 was not
+  designed for, which we take to be why U2 still railed; this was not traced further. The
+  change was taken back. The row stays open on `signoff/pending`.
+- The first start-up bench ran its transient from the operating point, not from zero,
+  so its 11 us was not a cold start, and an operating point followed by a transient in one
+  ngspice run leaves d_cosim with "This VVP simulation has already run" and every code at
+  zero (startup runs, tt). The operating point and the ramp now run as separate ngspice
+  runs, and the ramp starts from zero. The bench with the clock held reads 13.7 us to
+  16.1 us over the corners. With the clock running it stopped with "timestep too small"
+  at fast_hot.
+- At zero input and without mismatch the codes of a healthy run can stay at zero for the
+  whole record, because U1 stays inside the Q1 dead zone, so the guard against a logic
+  that failed to load would fail it (dc_zero, tt). A half-scale pulse of 12 clocks now
+  follows the measured window in the zero-input runs, and it moved D1 and D2 in both runs.
+- One reset_recovery run at fast_hot logged "XSPICE time is behind vtime" and "time
+  reversal in Icarus Shim VPI" after ngspice rejected a timestep past an event that the
+  logic had already taken. The measurement code fails any run with such a message. The
+  cause is open.

@@ -12,7 +12,7 @@ The comparator input pairs are 4 um / 1 um NMOS devices, sized for a 3.9 mV sigm
 
 Each quantizer input therefore presents two 10 kOhm plus 0.49 pF sections to the integrator output that drives it, about 1 pF at low frequency.
 
-dem is written in rtl/dem.sv and synthesised by scripts/synth_dem.sh onto the kit's standard cells. Every code is registered on the falling clock edge. Cells A and B take D1 and D2 in the order that keeps the running sum of (B - A) nearest zero, and a tie keeps A = D1. The sum needs three bits because it stays within +-2. The registers of e and c also serve d1 and d2, which are buffered, so the DAC drivers come straight off the flip-flops and the output pins carry their own load.
+dem is written in rtl/dem.sv. The whole-modulator runs co-simulate it from the RTL, and scripts/synth_dem.sh synthesises it onto the kit's standard cells for the logic bench. Every code is registered on the falling clock edge. Cells A and B take D1 and D2 in the order that keeps the running sum of (B - A) nearest zero, and a tie keeps A = D1. The sum needs three bits because it stays within +-2. The registers of e and c also serve d1 and d2, which are buffered, so the DAC drivers come straight off the flip-flops and the output pins carry their own load.
 
 | item | count |
 | --- | --- |
@@ -32,7 +32,7 @@ dem is written in rtl/dem.sv and synthesised by scripts/synth_dem.sh onto the ki
 
 ## Verification
 
-scripts/logic.sh synthesises dem into build/logic, runs tests/logic/dem_tb.sv on the RTL and on the gate netlist with the kit's Verilog models, and counts a stale circuit/dem.spice as a failure. The testbench checks the outputs against its own model of the assignment rule, rebuilds the running sum from the outputs, checks A + B = D1 + D2 every cycle, and applies every pair of codes from every start sum. The reset test asserts rst_n at power-up and twice between clock edges, and counts any unknown output.
+scripts/logic.sh synthesises dem into build/logic, runs tests/logic/dem_tb.sv on the RTL and on the gate netlist with the kit's Verilog models, and checks that the d_cosim instance in circuit/dem.spice binds the module's ports in their declared order. The testbench checks the outputs against its own model of the assignment rule, rebuilds the running sum from the outputs, checks A + B = D1 + D2 every cycle, and applies every pair of codes from every start sum. The reset test asserts rst_n at power-up and twice between clock edges, and counts any unknown output.
 
 ## Results
 
