@@ -92,3 +92,11 @@ cores. The sine and the DC benches therefore run from ``bench/long.toml`` by mak
 (``make sine``, ``make dc-transfer``, ``make dc-zero``) and their rows stay on
 ``signoff/pending``. CI keeps the block benches, the logic bench, the clocked start-up and
 the short whole-modulator runs (overload and recovery from reset).
+
+Sign-off run
+------------
+
+``.ci/run`` on a fresh clone with an empty HOME took 32 minutes 24 seconds, 1842 s of it
+for the rows and 48 s for the two planted faults, while a second clean run and three to
+seven other ngspice runs shared the machine's 8 cores. The overload runs (331 clocks at
+three corners) set its length.
