@@ -78,9 +78,11 @@ Stops
 Whole-modulator transients still stop with "timestep too small", always at a rising clock
 edge where the quantizers decide, never at a DAC edge. A soak of eight runs of the -3 dBFS
 sine at eight phases, with the bench clock's edges at 2 ns, to 50 us (about 72 clocks after
-the release of rst_n) stopped six times at tt before any change to the comparator. Six of
-the 150-clock cost runs stopped as well, at 10.4 us to 58.2 us. The stops repeat at the same
-instant for the same deck.
+the release of rst_n) stopped six times at tt. Six of the 150-clock cost runs stopped as
+well, at 10.4 us to 58.2 us, and the tt sine stops at 51.4 us. The stops repeat at the same
+instant for the same deck. A comparator with a filtered clock and its own latch ran the
+soak with no stop but stopped elsewhere in a clean sign-off run (``doc/notes/quantizer.md``),
+so the cause is not settled.
 
 Consequences for CI
 -------------------

@@ -83,3 +83,15 @@ The transistor-level dem netlist (620 transistors in 50 cells) took 178 s for 19
 - Yosys put one clock inverter in front of each of the 11 falling-edge flip-flops. An opt pass after dfflibmap merges them into one.
 - With e and d1 (and c and d2) on shared registers, Yosys kept the alphabetically first name as the driver, so e was buffered and c was not. The synthesis script renames d1 and d2 during mapping so that a, b, c and e come straight off the flip-flops and only d1 and d2 are buffered.
 - In the logic bench the RTL outputs stayed unknown while reset was held, because rst_n started at 0 and never had a falling edge. The testbench now starts rst_n unknown and asserts it at time zero, as a power-up does. In the same bench Icarus returned "unknown" from $isunknown inside a function for known values, so the check uses a reduction XOR compared with x.
+- Whole-modulator transients stop with "timestep too small" at rising clock edges where
+  the quantizers decide, in six of eight runs of a soak at tt (eight phases of the -3 dBFS
+  sine, bench clock edges of 2 ns, to 50 us). The working explanation is that a transient
+  step spanning an edge of the upstream clock buffers can leave Newton iterates of the
+  clock net far outside the rails, which the StrongARM latch amplifies until the PSP gate
+  current model returns NaN. We tried a comparator with each quantizer's clock buffer fed
+  through a 10 kOhm rppd and 0.15 pF low-pass, a latch set by one PMOS gate on each of op
+  and on with weak keepers in place of the kit-cell NOR latch, a 1 um / 1 um tail switch
+  and no switched kickback capacitors. The soak then ran all eight phases to 50 us with no
+  stop (soak, tt), but a clean sign-off run of it stopped in reset_recovery at tt at
+  2.1 us, in overload at slow_cold at 12.3 us and in the clocked start-up at tt. It was
+  not taken, and the stops stay open on `signoff/pending`.
