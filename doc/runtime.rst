@@ -98,7 +98,8 @@ the short whole-modulator runs (overload and recovery from reset).
 Sign-off run
 ------------
 
-``.ci/run`` on a fresh clone with an empty HOME took 32 minutes 24 seconds, 1842 s of it
-for the rows and 48 s for the two planted faults, while a second clean run and three to
-seven other ngspice runs shared the machine's 8 cores. The overload runs (331 clocks at
-three corners) set its length.
+``.ci/run`` on a fresh clone of the final commit with an empty HOME took 29 minutes 2
+seconds, 1628 s of it for the rows and 58 s for the two planted faults, while up to four
+other ngspice runs shared the machine's 8 cores. An earlier clean run of the same circuits,
+with a second clean run beside it, took 32 minutes 24 seconds. The overload runs (331
+clocks at three corners) set the length.
