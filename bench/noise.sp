@@ -47,8 +47,8 @@ Rsp inpa inp 10k
 Rsn inns inn 10k
 
 * DEVICE UNDER TEST
-Xl vdd 0 inp inn u1p u1n a_hi a_lo b_hi b_lo vcm ib_op1 vbp vbn loop1
-Xl2 vdd 0 u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm ib_ota2 loop2
+Xl vdd 0 inp inn u1p u1n a_hi a_lo b_hi b_lo vcm ib_op1 vbp vbn 0 vdd loop1
+Xl2 vdd 0 u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm ib_ota2 0 vdd loop2
 Xq1 vdd 0 clk u1p u1n vcm ib_q1 q1_hi q1_lo quantizer
 Xq2 vdd 0 clk u2p u2n vcm ib_q2 q2_hi q2_lo quantizer
 

@@ -6,8 +6,8 @@ SMASH modulator, full scale applied through reset
 
 * FULL-SCALE INPUT THROUGH 10 KOHM PER LEG
 * The front end drives the input from the start, and both legs follow the supply
-* ramp. The codes stay at zero until rst_n rises, so the integrators run open
-* into their rails.
+* ramp. While rst_n is low the codes stay at zero and the input current flows
+* through the reset switches, which hold U1 and U2 near zero.
 Vinp inp_source 0 PWL(0 0 1u {vdd/2+vin_fs/2})
 Vinn inn_source 0 PWL(0 0 1u {vdd/2-vin_fs/2})
 Rsourcep inp_source inp 10k

@@ -1,4 +1,4 @@
-.subckt loop1 vdd vss inp inn u1p u1n a_hi a_lo b_hi b_lo vcm bias vbp vbn
+.subckt loop1 vdd vss inp inn u1p u1n a_hi a_lo b_hi b_lo vcm bias vbp vbn clear clear_n
 .include opamp1.spice
 .include dac_cell.spice
 
@@ -14,6 +14,16 @@ cwsp sp vss 20f
 cwsn sn vss 20f
 cwu1p u1p vss 20f
 cwu1n u1n vss 20f
+
+* RESET SWITCHES
+* Both ends sit near vcm, which leaves a single device almost off at slow_cold, so each switch
+* is a transmission gate. On each leg one of its devices has its source pulled away from vcm by
+* the input current and turns on harder. Off, every gate is at least 0.3 V beyond its channel
+* over the U1 range, and the leak stays below 0.1 nA at fast_hot.
+XSnp sp clear u1n vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 55 mV at 5 uA with the PMOS at slow_cold, so U1 starts within the Q1 dead zone
+XSpp sp clear_n u1n vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 2x the NMOS, below 0.1 nA off at fast_hot against 5 uA of input
+XSnn sn clear u1p vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ channel charge and gate kick below 0.3 mV on C1 at release
+XSpn sn clear_n u1p vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * FEEDBACK DAC
 XA vdd vss a_hi a_lo sp sn vcm vbp vbn dac_cell

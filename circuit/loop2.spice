@@ -1,7 +1,7 @@
 .include ota2.spice
 .include dac_cell.spice
 
-.subckt loop2 vdd vss u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm bias
+.subckt loop2 vdd vss u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm bias clear clear_n
 
 * E1 DELAY AND INPUT RESISTORS
 * I2 is 0.275 uA. The DAC bias lines are set for 0.25 uA per element, and the cells deliver
@@ -29,6 +29,14 @@ XC2n midn u2p cap_cmim w=46.91u l=46.91u  $ C2 3.31 pF
 XCzp suma midp cap_cmim w=8.11u l=8.11u  $ 100 fF lead across Rz2 against the summing node pole
 XCzn sumb midn cap_cmim w=8.11u l=8.11u  $ 100 fF, Rz2 * Cz = 22 ns
 Xota vdd vss suma sumb u2p u2n vcm bias ota2
+
+* RESET SWITCHES
+* Each gate shorts Rz2 and C2 together, so C2 empties through Rz2 (1.5 Ts) while rst_n is low.
+* During reset only the U1 residue reaches the summing nodes through Rd and Re, well below 1 uA.
+XSnp suma clear u2n vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 22 mV at 0.3 uA at slow_cold
+XSpp suma clear_n u2n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ small gates, below 0.2 mV on C2 at release
+XSnn sumb clear u2p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSpn sumb clear_n u2p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FEEDBACK DACS
 XDACe vdd vss e_hi e_lo suma sumb vcm vbp2 vbn2 dac_cell

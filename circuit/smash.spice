@@ -10,11 +10,11 @@
 Xbias vdd vss ibias vcm ib_op1 ib_ota2 ib_q1 ib_q2 vbp_dac vbn_dac bias
 
 * FIRST LOOP
-Xloop1 vdd vss inp inn u1p u1n a_hi a_lo b_hi b_lo vcm ib_op1 vbp_dac vbn_dac loop1
+Xloop1 vdd vss inp inn u1p u1n a_hi a_lo b_hi b_lo vcm ib_op1 vbp_dac vbn_dac clear clear_n loop1
 Xq1 vdd vss clk_q u1p u1n vcm ib_q1 q1_hi q1_lo quantizer
 
 * SECOND LOOP
-Xloop2 vdd vss u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm ib_ota2 loop2
+Xloop2 vdd vss u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm ib_ota2 clear clear_n loop2
 Xq2 vdd vss clk_q u2p u2n vcm ib_q2 q2_hi q2_lo quantizer
 
 * CODES
@@ -32,6 +32,8 @@ Xclock_in clk_in clk vdd vss sg13g2_buf_1
 Xclock_q clk_q clk_in vdd vss sg13g2_buf_2
 Xclock_d clk_d clk_in vdd vss sg13g2_buf_2
 Xreset_d reset_d rst_n vdd vss sg13g2_buf_2  $ the pin sees one gate, not eleven reset inputs
+Xclear clear reset_d vdd vss sg13g2_inv_1  $ integrator reset switches, NMOS gates
+Xclear_n clear_n clear vdd vss sg13g2_inv_1  $ PMOS gates, one inverter after the NMOS
 
 * WIRE LOADS
 Cwu1p u1p vss 30f
@@ -41,5 +43,7 @@ Cwu2n u2n vss 20f
 Cwclkq clk_q vss 25f
 Cwclkd clk_d vss 25f
 Cwreset reset_d vss 25f
+Cwclear clear vss 30f
+Cwclear_n clear_n vss 30f
 Cwvcm vcm vss 40f
 .ends smash
