@@ -2,13 +2,14 @@
 
 .subckt quantizer vdd vss clk inp inn vcm iref hi lo
 
-* CLOCK BUFFER
-xclkn clkn clk vdd vss sg13g2_inv_2  $ drives xclkp at a fanout of four
-xclkp clkq clkn vdd vss sg13g2_inv_8  $ 0.5 pF of tails and kickback capacitors, edge near 0.2 ns
-
 * COMPARATORS
-xhi vdd vss clkq inp inn rtop rbot hi comparator
-xlo vdd vss clkq inn inp rtop rbot lo comparator
+* The comparators take clk from the clock tree with no local buffer. The pin carries
+* about 80 fF, 60 fF of it the kickback capacitors, and a buf_2 driving two quantizers
+* gives edges near 0.6 ns. A local buffer adds two switching stages inside the edge,
+* and in the threshold bench a transient step that spanned such an edge left most
+* comparators on a wrong decision.
+xhi vdd vss clk inp inn rtop rbot hi comparator
+xlo vdd vss clk inn inp rtop rbot lo comparator
 
 * LADDER CURRENT
 * The ladder runs at half of iref through twice the resistance, which keeps
@@ -28,7 +29,7 @@ XCtop rtop vss cap_cmim w=18u l=18u  $ 0.49 pF, holds kickback off the reference
 XCbot rbot vss cap_cmim w=18u l=18u  $ 0.49 pF, holds kickback off the reference
 
 * WIRE LOADS
-cwclk clkq vss 5f
+cwclk clk vss 5f
 cwiref iref vss 10f
 cwtop rtop vss 5f
 cwbot rbot vss 5f

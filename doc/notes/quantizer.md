@@ -2,13 +2,16 @@
 
 ## Design
 
-Each quantizer holds two four-input StrongARM comparators and a threshold ladder. The hi comparator sees (inp, inn) against (rtop, rbot) and the lo comparator sees the inputs swapped against the same pair, so both trip at a reference difference of +Vth. The ladder is a PMOS source into rtop, two 50 kOhm rppd legs to vcm and an NMOS sink out of rbot. Both transistors mirror half of iref from an NMOS diode on the iref pin, so Vth = iref * 50 kOhm tracks rppd, and the sourced and sunk currents cancel at vcm. The ladder nodes are decoupled with 0.49 pF each. A local clock buffer (inv_2 into inv_8) drives the comparators of one quantizer.
+Each quantizer holds two four-input StrongARM comparators and a threshold ladder. The hi comparator sees (inp, inn) against (rtop, rbot) and the lo comparator sees the inputs swapped against the same pair, so both trip at a reference difference of +Vth. The ladder is a PMOS source into rtop, two 50 kOhm rppd legs to vcm and an NMOS sink out of rbot. Both transistors mirror half of iref from an NMOS diode on the iref pin, so Vth = iref * 50 kOhm tracks rppd, and the sourced and sunk currents cancel at vcm. The ladder nodes are decoupled with 0.49 pF each. The comparators take clk straight from the clock tree, with no local buffer.
 
-The comparator input pairs are 4 um / 1 um NMOS devices, sized for a 3.9 mV sigma over the four inputs. Three measures keep the thresholds independent of the source impedance and of the previous decision:
+The comparator input pairs are about 4 um / 1 um NMOS devices, sized for a 3.9 mV sigma over the four inputs. The StrongARM resets op and on in the low phase, and dp and dn charge through the latch NMOS to a threshold below vdd. The output latch is a pair of cross-coupled inverters with weak PMOS, set by an NMOS from the inverted op or on, and out is taken straight from it. A comparator has 21 MOS and a quantizer 48, where they had 33 and 76 with the kit-cell SR latch, the switched kickback capacitors and the local clock buffer. These measures keep the thresholds independent of the source impedance and of the previous decision:
 
 - Every gate sits behind its own 10 kOhm rppd and 0.49 pF cap_cmim. During the decision each gate is held by its own capacitor, so the kick scales signal and reference alike.
-- An NMOS capacitor of the input device's size on each gate, switched by clk, returns the channel charge that the input device draws.
-- op and on drive the NOR latch through inverters, so their load does not depend on the stored decision.
+- The signal pair is 1% wider than the reference pair. With 5 kOhm sources the signal gates recover from the kick more slowly than the reference gates, which sit behind the stiff ladder, and equal pairs widen both thresholds by about 1.2 mV.
+- op and on drive the latch through inverters, so their load does not depend on the stored decision.
+- dp and dn are not reset to vdd. With a full reset the decisions near a threshold dithered by a millivolt with the previous decision.
+
+A 7.6 fF cap_cmim from clk to each gate lifts the gate as the tail turns on, which halves the common-mode kick at the source. It does not move the thresholds.
 
 Each quantizer input therefore presents two 10 kOhm plus 0.49 pF sections to the integrator output that drives it, about 1 pF at low frequency.
 
@@ -36,31 +39,32 @@ scripts/logic.sh synthesises dem into build/logic, runs tests/logic/dem_tb.sv on
 
 ## Results
 
-All figures are from the schematic in ngspice, through signoff sim with the kit's corner models. The benches live in the working folder and are not part of the project. The threshold bench ramps the differential input by 1 mV a clock through 5 kOhm sources into two quantizers (iref 2.0 uA and 1.5 uA), so thresholds are resolved to 1 mV. The ladder figure is the mean of rtop - rbot.
+All figures are from the schematic in ngspice, through signoff sim with the kit's corner models. The benches live in the working folder and are not part of the project. The threshold bench ramps the differential input by 1 mV a clock through 5 kOhm sources into two quantizers (iref 2.0 uA and 1.5 uA), rising in q_up and falling in q_down, so thresholds are resolved to 1 mV. Its clock has 0.1 ns edges and passes a buf_1 and a buf_2 with 25 fF, as in the modulator. The ladder figure is the mean of rtop - rbot, and the kick on the ladder is the spread of rtop - rbot at the rising clock edges. The thresholds below come from the rising ramp. On the falling ramp every comparator flipped within the same 1 mV at every corner, so any hysteresis is below the resolution of the bench. q_delay toggles a Q1 quantizer between +200 mV and -200 mV every clock. The supplies include the bench's clock buffers, which now charge the comparator clock pins.
 
 | figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
-| Q1 thresholds, mV | +99.5, -98.5 | +103.5, -102.5 | +92.5, -93.5 |
-| Q1 ladder, mV | 99.2 | 103.9 | 93.4 |
-| Q2 thresholds, mV | +76.5, -75.5 | +79.5, -78.5 | +70.5, -71.5 |
-| Q2 ladder, mV | 75.8 | 79.1 | 71.6 |
-| decision delay at 1 mV overdrive, ns | 1.03 | 1.80 | 0.70 |
-| decision delay at 200 mV overdrive, ns | 0.73 to 0.80 | 1.07 to 1.18 | 0.56 to 0.61 |
-| kickback at the 5 kOhm source, differential peak, mV | 11.3 | 8.9 | 12.9 |
-| kickback at the 5 kOhm source, common-mode peak, mV | 15.3 | 9.3 | 23.5 |
-| kickback on the ladder, mV | 0.28 | 0.32 | 0.27 |
-| residual differential error at the end of the clock, uV | 1.3 | 0.16 | 11 |
-| two quantizers, supply without iref, uA | 5.80 | 5.05 | 6.92 |
-| one Q1 quantizer toggling every clock, supply without iref, uA | 3.29 | 2.91 | 3.85 |
-| DC current into vcm, two quantizers, nA | 41 | -11 | 78 |
+| Q1 thresholds, mV | +99.75, -99.25 | +102.75, -103.25 | +93.75, -93.25 |
+| Q1 ladder, mV | 99.23 | 103.88 | 93.37 |
+| Q2 thresholds, mV | +75.75, -76.25 | +78.75, -78.25 | +71.75, -71.25 |
+| Q2 ladder, mV | 75.83 | 79.07 | 71.58 |
+| decision delay at 1 mV overdrive, ns | 0.57 to 1.11 | 0.89 to 1.66 | 0.44 to 0.84 |
+| decision delay at 200 mV overdrive, ns | 0.36 to 0.91 | 0.52 to 1.37 | 0.30 to 0.69 |
+| out rise and fall, 10% to 90%, ns | 1.18, 0.16 | 1.55, 0.22 | 0.98, 0.12 |
+| kickback at the 5 kOhm source, differential peak, mV | 5.8 | 4.8 | 6.9 |
+| kickback at the 5 kOhm source, common-mode peak, mV | 8.3 | 7.5 | 18.1 |
+| kick on the ladder, Q1, mV | 0.17 | 0.22 | 0.13 |
+| residual differential error at the end of the clock, uV | 21 | 23 | 22 |
+| two quantizers, supply without iref, uA | 5.13 | 4.63 | 5.72 |
+| one Q1 quantizer toggling every clock, supply without iref, uA | 3.00 | 2.73 | 3.33 |
+| DC current into vcm, two quantizers, nA | 42 | -10 | 80 |
 | dem errors over 18 clocks | 0 | 0 | 0 |
 | dem clock to a_hi, ns | 0.57 | 0.84 | 0.41 |
 | dem clock to d1_hi, ns | 0.69 | 1.03 | 0.49 |
 | dem supply, uA | 1.42 | 1.16 | 2.45 |
 
-The thresholds follow the ladder within the 1 mV step at every corner. The ladder follows rppd, so Vth rises 4.7% at slow_cold and falls 5.9% at fast_hot, as Rz2 and Re do. A rising and a falling ramp gave the same thresholds at tt.
+The thresholds follow the ladder within the 1 mV step at tt and fast_hot. At slow_cold they sit up to 1.1 mV inside it (Q1 hi), because the kick and the recovery of the gates change with the corner and the 1% width trim is set at tt. The ladder follows rppd, so Vth rises 4.7% at slow_cold and falls 5.9% at fast_hot, as Rz2 and Re do.
 
-Comparator offset from four fixed-seed mismatch samples (threshold minus ladder, per comparator):
+Comparator offset from four fixed-seed mismatch samples (threshold minus ladder, per comparator), measured on the earlier comparator with the same input devices and not yet repeated:
 
 | corner | Q1 hi, sigma mV | Q1 lo, sigma mV | Q2 hi, sigma mV | Q2 lo, sigma mV |
 | --- | --- | --- | --- | --- |
@@ -69,9 +73,22 @@ Comparator offset from four fixed-seed mismatch samples (threshold minus ladder,
 
 Four samples give a sigma to within about 40%. The offsets are above the 5 mV aim. The four input devices alone account for 3.9 mV, so the latch and the current factor of the input devices add the rest. Larger input devices would need larger isolation capacitors in step.
 
-The power of the four comparators with both ladders is 5.8 uA at typical, plus the 3.5 uA of iref that the bias block sources. dem adds 1.4 uA, so the quantizers and dem use about 10.7 uA of the 15 uA budget.
+The power of the four comparators with both ladders is 5.1 uA at typical, their clock pins included, plus the 3.5 uA of iref that the bias block sources. dem adds 1.4 uA, so the quantizers and dem use about 10.0 uA of the 15 uA budget.
 
 The transistor-level dem netlist (620 transistors in 50 cells) took 178 s for 19 clocks in ngspice with a 1 ns step limit.
+
+### Simulation cost
+
+The soak deck holds the bias block, the clock buffers of the modulator (a buf_1, then a buf_2 for each of the quantizers and dem) and two quantizers, whose inputs are slow sines through 300 Ohm and 3 kOhm. It runs 100 us (200 clocks) at tt with the modulator's bench clock (0.1 ns edges with flat vertices after each edge) and trtol=50, which is what xtrtol=50 gives in the co-simulated runs.
+
+| quantizers | MOS in two quantizers | Newton iterations a clock | timepoints a clock | rejected timepoints | time |
+| --- | --- | --- | --- | --- | --- |
+| earlier design (kit-cell SR latch, switched kickback capacitors, local clock buffer) | 152 | 354 | 99.5 | 574 | 135 s |
+| present design | 96 | 322 | 95.6 | 212 | 96 s |
+
+Most of the remaining timepoints fall at the clock edges and the flat vertices of the bench clock, so fewer devices rather than fewer timepoints account for most of the saving.
+
+The modulator rig with the same bench clock and xtrtol=50 ran a -3 dBFS sine for 70 clocks, 40 of them after reset, with no stop and with the codes moving, at every corner and at four phases of the sine at tt (mod). At tt it took 371 Newton iterations and 95 timepoints a clock, and 1.53 s a clock on one core against 1.86 s with the earlier quantizers. Those stopped with "timestep too small" in two of the six runs, at 17.2 us at tt and at the first clock edge at fast_hot.
 
 ## Failures and fixes
 - Both comparators of a quantizer gave the same decision at every input, the one that favours the reference side (q_ramp, tt). With 5 kOhm sources the StrongARM pulled the signal gates down by about 250 mV during the decision, while the decoupled ladder moved by 50 mV, so the reference pair outweighed the signal pair. We added an NMOS capacitor on every gate, switched by clk, and a stronger clock buffer (inv_2 into inv_8) so that the capacitors and the tail switch turn on together.
@@ -95,3 +112,7 @@ The transistor-level dem netlist (620 transistors in 50 cells) took 178 s for 19
   stop (soak, tt), but a clean sign-off run of it stopped in reset_recovery at tt at
   2.1 us, in overload at slow_cold at 12.3 us and in the clocked start-up at tt. It was
   not taken, and the stops stay open on `signoff/pending`.
+- A latch set by one PMOS gate on each of op and on, with cross-coupled keepers, made the decisions near each threshold alternate over 4 mV (q_up and q_down, tt). The channel of the set PMOS, and so its load on op or on, depended on the stored decision. We went back to an inverter on each of op and on, which now drive NMOS set devices on a cross-coupled inverter pair.
+- With the local clock buffer (inv_1 into inv_2) most comparators gave a wrong decision at the same clock, more than 10 mV from their thresholds, where one transient step spanned the whole clock edge (q_up, tt, at 30.4 us). The earlier quantizer with inv_2 into inv_8 did the same at 31.9 us and 122 us to 124 us. We removed the local buffer, so the comparators take the tree's clock with an edge near 0.6 ns.
+- With dp and dn reset to vdd the Q1 hi decision dithered for one step at its threshold (q_up, tt). We removed the two reset devices.
+- Without the switched kickback capacitors the thresholds widened by about 1.2 mV at tt (q_up, tt). Capacitors of 4 fF and 7.6 fF from clk to each gate cut the common-mode kick by a third and by half but left the thresholds where they were. Switched NMOS capacitors of 3 um / 1 um centred the lo thresholds, but the ramp stopped with "timestep too small" 1.5 ns after a rising edge at 85.6 us (q_up, tt), before it reached the hi thresholds. The earlier comparator stopped in the same bench at 107 us with 1 ns clock edges. We kept the 7.6 fF capacitors and widened the signal pair by 1%.
