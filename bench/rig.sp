@@ -15,10 +15,14 @@ Ibias vdd ibias 5u
 * CLOCK AND RESET
 * rst_n holds the codes at zero until the bias and common-mode loops have
 * settled (11 us at typical in the startup bench). The clock starts once the
-* supply is up. Its rising edge comes a quarter clock after each sample instant
-* k*ts, so the codes that change on the falling edge are sampled half a clock
-* after they settle.
-Vclock clock_source 0 PULSE(0 {vdd} {4.25*ts} 1n 1n {ts/2-1n} {ts})
+* supply is up. Its rising edge crosses vdd/2 a quarter clock plus 0.5 ns after
+* each sample instant k*ts, so the codes that change on the falling edge are
+* sampled half a clock after they settle.
+* The clock pin is driven by a core buffer, so its edges take 0.1 ns. The
+* breakpoint at the end of each edge keeps the simulator's steps short while the
+* clock tree and the comparators switch. With 1 ns edges a single step could span
+* a buffer crossing its threshold, and Newton diverged (doc/runtime.rst).
+Vclock clock_source 0 PULSE(0 {vdd} {4.25*ts+0.45n} 0.1n 0.1n {ts/2-0.1n} {ts})
 Rclock clock_source clk 50
 Vreset reset_source 0 PWL(0 0 {reset_cycles*ts} 0 {reset_cycles*ts+1n} {vdd})
 Rreset reset_source rst_n 1k

@@ -13,14 +13,14 @@ Vss vss 0 0
 Ibias vdd ibias 5u
 
 * CLOCK, RESET AND INPUT
-* As in the modulator rig, the clock starts once the supply is up and rst_n rises
-* after 30 clocks. A DC input of half full scale starts with rst_n, so the bias and
+* As in the modulator rig, the clock starts once the supply is up, with 0.1 ns
+* edges, and rst_n rises after 30 clocks. A DC input of half full scale starts with rst_n, so the bias and
 * common-mode loops settle while the codes and DACs switch. At zero input the codes
 * can stay at zero, which would hide a logic that failed to load. The operating
 * point has the clock and rst_n low and no differential input. With clock_on=0
 * the clock and rst_n stay low through the ramp, which shows the bias and
 * common-mode loops starting alone.
-Vclock clock_source 0 PULSE(0 {clock_on*vdd} {4.25*ts} 1n 1n {ts/2-1n} {ts})
+Vclock clock_source 0 PULSE(0 {clock_on*vdd} {4.25*ts} 0.1n 0.1n {ts/2-0.1n} {ts})
 Rclock clock_source clk 50
 Vreset reset_source 0 PWL(0 0 {reset_cycles*ts} 0 {reset_cycles*ts+1n} {clock_on*vdd})
 Rreset reset_source rst_n 1k

@@ -28,9 +28,11 @@ Xpin_d2_hi d2_hi d2_code_hi vdd vss sg13g2_buf_2
 Xpin_d2_lo d2_lo d2_code_lo vdd vss sg13g2_buf_2
 
 * CLOCK AND RESET BUFFERS
-Xclock_in clk_in clk vdd vss sg13g2_buf_1
-Xclock_q clk_q clk_in vdd vss sg13g2_buf_2
-Xclock_d clk_d clk_in vdd vss sg13g2_buf_2
+* The clock pin drives both buffers directly. A buffer in front of them added two
+* switching stages to every clock edge and about 10% of the Newton iterations of a
+* whole-modulator clock.
+Xclock_q clk_q clk vdd vss sg13g2_buf_2  $ four comparator tails and kickback capacitors, about 185 fF with the wire
+Xclock_d clk_d clk vdd vss sg13g2_buf_2  $ dem's clock input and the wire, 30 fF
 Xreset_d reset_d rst_n vdd vss sg13g2_buf_2  $ the pin sees one gate, not eleven reset inputs
 Xclear clear reset_d vdd vss sg13g2_inv_1  $ integrator reset switches, NMOS gates
 Xclear_n clear_n clear vdd vss sg13g2_inv_1  $ PMOS gates, one inverter after the NMOS
