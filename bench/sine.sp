@@ -6,23 +6,31 @@ SMASH modulator, -3 dBFS sine through 10 kOhm
 .param cycles={reset_cycles+settle_cycles+record}
 
 .save v(d1_hi) v(d1_lo) v(d2_hi) v(d2_lo) v(xdut.a_hi) v(xdut.a_lo) v(xdut.b_hi) v(xdut.b_lo)
-.save v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) i(vdd)
+.save v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) i(vdd) v(vdd)
 .tran {ts} {(cycles+1)*ts} 0 20n uic
-
-* POWER AND SWINGS
-.meas tran supply_current avg i(vdd) from={(reset_cycles+settle_cycles)*ts} to={cycles*ts}
-.meas tran power_uw param='-supply_current*vdd*1e6'
-.meas tran u1_max max v(xdut.u1p,xdut.u1n) from={(reset_cycles+settle_cycles)*ts} to={cycles*ts}
-.meas tran u1_min min v(xdut.u1p,xdut.u1n) from={(reset_cycles+settle_cycles)*ts} to={cycles*ts}
-.meas tran u2_max max v(xdut.u2p,xdut.u2n) from={(reset_cycles+settle_cycles)*ts} to={cycles*ts}
-.meas tran u2_min min v(xdut.u2p,xdut.u2n) from={(reset_cycles+settle_cycles)*ts} to={cycles*ts}
-.meas tran u1_peak_v param='max(abs(u1_max),abs(u1_min))'
-.meas tran u2_peak_v param='max(abs(u2_max),abs(u2_min))'
-* Linear range taken as the supply less 0.15 V of saturation at each output device.
-.meas tran swing_range_v param='vdd-0.3'
 
 .control
 run
+
+* POWER AND SWINGS
+* The measurements run here, after the analysis. A .meas line in the netlist makes
+* batch ngspice run the whole transient a second time, with the co-simulated logic
+* already spent. The window is clocks 72 to 2632, after reset and settling.
+meas tran supply_current avg i(vdd) from=35.15625u to=1285.15625u
+meas tran vdd_v avg v(vdd) from=35.15625u to=1285.15625u
+let u1 = v(xdut.u1p) - v(xdut.u1n)
+let u2 = v(xdut.u2p) - v(xdut.u2n)
+meas tran u1_max max u1 from=35.15625u to=1285.15625u
+meas tran u1_min min u1 from=35.15625u to=1285.15625u
+meas tran u2_max max u2 from=35.15625u to=1285.15625u
+meas tran u2_min min u2 from=35.15625u to=1285.15625u
+let power_uw = -supply_current*vdd_v*1e6
+let u1_peak_v = (abs(u1_max) + abs(u1_min) + abs(abs(u1_max) - abs(u1_min))) / 2
+let u2_peak_v = (abs(u2_max) + abs(u2_min) + abs(abs(u2_max) - abs(u2_min))) / 2
+* Linear range taken as the supply less 0.15 V of saturation at each output device.
+let swing_range_v = vdd_v - 0.3
+print power_uw u1_peak_v u2_peak_v swing_range_v
+
 linearize v(d1_hi) v(d1_lo) v(d2_hi) v(d2_lo) v(xdut.a_hi) v(xdut.a_lo) v(xdut.b_hi) v(xdut.b_lo)
 set wr_singlescale
 set wr_vecnames
