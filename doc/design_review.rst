@@ -114,8 +114,10 @@ built, and the item is on ``signoff/pending``.
      - The CI set at 2 s a clock needs about 110 of CI's 120 minutes.
      - high
      - Bring the cost of a clock to 1 s or less from its measured profile. Not reached:
-       the DAC cell lost a fifth of its devices, which saved 7%, and a clock still costs
-       about 2.6 s, so the sine and DC benches are make targets and their rows are pending.
+       0.1 ns bench clock edges, a clock tree with no pin buffer and a comparator of 21 MOS
+       took a clock from 579 to 385 Newton iterations, about 1.7 to 1.9 s, and the clock
+       edges alone leave about 200, so the sine and DC benches are make targets and their
+       rows are pending.
      - ``doc/runtime.rst``: the cost per clock, its profile and the time of a clean CI run.
    * - C4
      - If the co-simulation fails to load, every code stays at zero and the DC rows read a
@@ -129,6 +131,10 @@ built, and the item is on ``signoff/pending``.
    * - C5
      - One clean run does not show that the "timestep too small" stops are gone.
      - medium
-     - Find the cause of each stop and fix it. Not done yet: the stops fall at rising clock
-       edges where the quantizers decide, and six of eight soak runs at tt stopped.
+     - Find the cause of each stop and fix it. Found: a Newton attempt that diverges
+       while a fast stage switches inside one step leaves every retry at the diverged
+       point, because ngspice evaluates the OSDI models at the last iterate. The bench
+       clock now has 0.1 ns edges and the tree fewer stages. Not closed: a tt soak of
+       3,615 clocks and the sign-off set ran with no stop, but the tt sine stopped at
+       clock 1013.
      - The soak of ``doc/runtime.rst``; the stops stand on ``signoff/pending``.

@@ -33,13 +33,13 @@ are silent in transient.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
-| first integrator, differential phase margin | 71.6° | 80.2° | 64.5° | ≥ 50° | schematic, CI `stb_loop1` |
-| first op-amp, common-mode phase margin | 67.7° | 72.6° | 63.3° | ≥ 50° | schematic, CI `stb_loop1` |
-| second integrator, differential phase margin | 95.8° | 97.7° | 95.2° | ≥ 50° | schematic, CI `stb_loop2` |
-| second OTA, common-mode phase margin | 83.2° | 85.8° | 80.6° | ≥ 50° | schematic, CI `stb_loop2` |
+| first integrator, differential phase margin | 71.5° | 80.0° | 64.5° | ≥ 50° | schematic, CI `stb_loop1` |
+| first op-amp, common-mode phase margin | 68.0° | 72.8° | 63.6° | ≥ 50° | schematic, CI `stb_loop1` |
+| second integrator, differential phase margin | 95.4° | 97.3° | 94.9° | ≥ 50° | schematic, CI `stb_loop2` |
+| second OTA, common-mode phase margin | 83.0° | 85.6° | 80.5° | ≥ 50° | schematic, CI `stb_loop2` |
 | start-up from zero, clock held, bias and common-mode nodes within 5% | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us | schematic, CI `startup` |
 | nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | schematic, CI `startup` |
-| start-up from zero with the clock running | 14.2 us | 13.7 us | stops at a clock edge | ≤ 20 us | schematic, CI `startup_clocked` |
+| start-up from zero with the clock running | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | schematic, CI `startup_clocked` |
 | input-referred noise, 1 Hz to 8 kHz, worst of codes +2 and 0 | 25.1 uVrms | 24.5 uVrms | 25.8 uVrms | ≤ 40 uVrms | schematic, .noise estimate, CI `noise` |
 | share of the DAC bias lines in that noise | 14.1 uVrms | 14.7 uVrms | 13.0 uVrms | budget 9 uVrms | schematic, .noise estimate, CI `noise` |
 | cell A against cell B current, 3 sigma of 12 samples | -0.41% to +0.47% | | | ±1% | schematic, CI `dac_match` |
@@ -47,17 +47,20 @@ are silent in transient.
 | dem against its reference model, RTL and gates | 0 failures | | | 0 | Icarus, CI `logic` |
 | unknown outputs after reset | 0 | | | 0 | Icarus, CI `logic` |
 | co-simulation ports out of the module's order | 0 | | | 0 | CI `logic` |
-| clocks to recover after 100 clocks at 1.2 times full scale | 0 | 0 (no overload reached) | 123 | ≤ 20 (own row) | schematic, CI `overload` |
-| clocks to track after full scale applied through reset | 45 | 28 | stops at 27.5 us | ≤ 20 (own row) | schematic, CI `reset_recovery` |
-| in-band SQNDR of D1+D2, -3 dBFS | stops at 51.4 us | not run | not run | ≥ 74 dB | schematic, make `sine` |
-| offset, nonlinearity, mismatch offset | not measured | | | | make `dc-transfer`, `dc-zero` |
+| clocks to recover after 100 clocks at 1.2 times full scale | 1 | 0 (no overload reached) | 9 | ≤ 20 (own row) | schematic, CI `overload` |
+| clocks to track after full scale applied through reset | no figure (settled means spread 0.109) | 8 | no figure (U1, U2 out of range) | ≤ 20 (own row) | schematic, CI `reset_recovery` |
+| in-band SQNDR of D1+D2, -3 dBFS | stops at 494.75 us (clock 1013) | not run | not run | ≥ 74 dB | schematic, make `sine` |
+| offset at zero input | 0.00% of full scale | not run | not run | ±0.5% | schematic, make `dc-transfer` |
+| nonlinearity at ±0.25 of full scale | 0.0054% of full scale | not run | not run | ≤ 0.3% | schematic, make `dc-transfer` |
+| gain error | 0.59% | not run | not run | | schematic, make `dc-transfer` |
+| offset over 12 mismatch samples | not run | | | ±1.5% | make `dc-zero` |
 | power, running | not measured | | | ≤ 300 uW | from the sine run |
 
-Whole-modulator transients cost about 2.6 s a clock on one core and still stop with
-"timestep too small" at clock edges where the quantizers decide (`doc/runtime.rst`), so
-the sine and the DC rows are not measured and stand on `signoff/pending` with their
-reasons. Block figures that no row judges, such as the op-amp gain and the quantizer
-thresholds, are in `doc/notes/`.
+A whole-modulator clock costs 385 Newton iterations at tt, about 1.7 to 1.9 s on one core,
+and the transients still stop now and then with "timestep too small" while the comparators
+decide (`doc/runtime.rst`), so the sine and the DC rows run by make and stand on
+`signoff/pending` with their reasons. Block figures that no row judges, such as the op-amp
+gain and the quantizer thresholds, are in `doc/notes/`.
 
 ## Ports
 
@@ -66,7 +69,7 @@ thresholds, are in `doc/notes/`.
 | vdd, vss | supply | 1.08 V to 1.32 V |
 | inp, inn | in | differential input, +-0.5 V peak full scale, driven through 10 kOhm each |
 | clk | in | 2.048 MHz, 50% duty, CMOS levels |
-| rst_n | in | clears dem's state and holds the codes at zero while low |
+| rst_n | in | while low, holds the codes at zero, clears dem's state and shorts both integrators |
 | ibias | in | 5 uA into the pin |
 | vcm | out | vdd/2 reference for the front end, high impedance |
 | d1_hi, d1_lo, d2_hi, d2_lo | out | thermometer codes (hi for +1, lo for -1), change on the falling edge |
@@ -80,7 +83,7 @@ logic into `build/dem/dem.vvp`.
 
 | command | what it does |
 | --- | --- |
-| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. At 2.6 s a clock it needs about two hours, and today it stops at 51.4 us (see Results) |
+| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. At about 1.9 s a clock it needs about 85 minutes, and its last run stopped at clock 1013 (see Results) |
 | `make test` | pytest of the measurement code, then `signoff run signoff/smash.toml` |
 
 `make dc-transfer`, `make dc-zero`, `make overload`, `make reset-recovery` and

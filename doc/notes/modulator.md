@@ -6,6 +6,30 @@ loads on U1, U2, the clock lines and vcm. The whole-modulator benches share
 `bench/rig.sp` (supply ramp, bias current, clock and reset through source resistors) and
 `bench/source_sine.sp` (input through 10 kOhm per leg).
 
+## Reset
+
+The buffered rst_n also drives an inverter pair, whose outputs clear and clear_n gate the
+reset switches of both integrators. While rst_n is low, a transmission gate across each
+integrating branch holds the integrator at zero: across C1 in loop1, and across Rz2 in
+series with C2 in loop2, so that C2 empties through Rz2. The codes are held at zero as
+before, so the input current flows through the loop1 switches. Both ends of every switch
+sit near vcm, where a single NMOS or PMOS is almost off at slow_cold. In a transmission
+gate, the device whose source the input current pulls away from vcm turns on harder, which
+keeps the drop small on both legs.
+
+| switch | NMOS | PMOS | drop, slow_cold | charge at release | leak off, fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| loop1, across C1 | 4 um / 0.13 um | 8 um / 0.13 um | 55 mV at 5 uA | below 0.3 mV on C1 | below 0.07 nA at 0.3 V |
+| loop2, across Rz2 and C2 | 1 um / 0.13 um | 2 um / 0.13 um | 22 mV at 0.3 uA | below 0.2 mV on C2 | below 0.07 nA at 0.3 V |
+
+The drops, charges and leaks come from a private bench of the switches alone, with the far
+end of each held by a source at vcm. Off, every gate is at least 0.3 V beyond its channel
+over the U1 and U2 ranges. The leak is near 1e-5 of the full-scale input current, and the
+charge at release is 0.15% of a Q1 step, a starting state that the loop absorbs. The
+switches moved the phase margins of both loops by less than 0.3 degrees and left the
+input-referred noise at 25.8 uVrms at fast_hot (stb_loop1 and stb_loop2 at slow_cold,
+stb_loop1 at tt and fast_hot, noise at fast_hot, with the benches given the new ports).
+
 ## First conversion
 
 A 150-clock run at tt (-3 dBFS at 2.4 kHz, input from the rise of rst_n, gear with
@@ -14,6 +38,19 @@ small" at 32 us. Over those clocks U1 stayed within +-0.21 V and U2 within +-0.1
 steps are 0.6 V and 0.45 V), the output common modes sat within 15 mV of vcm, and the
 mean of D1+D2 was 0.39 against 0.39 for the input code. This shows the loops closing with
 the right signs; it is far too short for a spectrum.
+
+## Recovery from reset and overload
+
+The figures below come from the schematic, in the reset_recovery and overload benches with
+the reset switches in place. Runs marked cshunt used `cshunt=1e-15` on top of the sign-off
+settings, because the same run under the sign-off settings stopped with "timestep too
+small" (see the design failures).
+
+| row | tt | slow_cold | fast_hot | limit |
+| --- | --- | --- | --- | --- |
+| reset_recovery, clocks to track after rst_n rises | 10 | 8 (cshunt) | 46 | 20 |
+| U1 and U2 at the release of rst_n | 5 mV, 0 mV | 53 mV, 8 mV | 2 mV, 0 mV | |
+| overload_recovery, clocks after the overload | 0 (cshunt) | 0 (cshunt, no overload reached) | 9 (cshunt) | 20 |
 
 ## Design failures
 
@@ -93,3 +130,70 @@ the right signs; it is far too short for a spectrum.
   reversal in Icarus Shim VPI" after ngspice rejected a timestep past an event that the
   logic had already taken. The measurement code fails any run with such a message. The
   cause is open.
+- With full scale applied through reset, the codes tracked 45 clocks after the release of
+  rst_n at tt and 28 at slow_cold (reset_recovery, clean sign-off run), because the
+  integrators ran open into their rails while the codes were held at zero. We placed a
+  transmission gate across each integrating branch, driven from the buffered rst_n (see
+  Reset). U1 now stays within 56 mV and U2 within 39 mV through reset at tt, and the codes
+  track after 10 clocks at tt and 8 at slow_cold (reset_recovery, tt, sign-off settings;
+  slow_cold, cshunt).
+- At fast_hot the codes track only after 46 clocks (reset_recovery, fast_hot, sign-off
+  settings). Full scale is 1.77 of the 2 DAC units there, because rppd is 10% low. The
+  first feedback arrives 1.75 clocks after the release, U1 overshoots to 0.67 V against
+  0.36 V on average, and it unwinds at only 0.2 units a clock. Meanwhile loop 2 sees more
+  than one unit of E1, so U2 rails at 1.14 V and is back inside 0.45 V only at clock 21.
+  After that, one 16-clock window at clock 45 reads 0.109 from the settled mean of 1.766
+  while the loops run their steady pattern, and that window sets the figure. Releasing the
+  switches on the falling clock edge instead lowered the first peak of U1 to 0.56 V, but U2
+  still railed and was back in range at clock 23 (reset_recovery, fast_hot, with the clear
+  line driven from its own bench source, stopped at 54.25 clocks). This row stays open.
+- The overload bench read 123 clocks at fast_hot in the clean sign-off run. In the
+  overload both integrators rail (U1 at 1.27 V, U2 at 1.24 V) with D1 = D2 = +1, because
+  1.2 times full scale is more than the DAC range at fast_hot. After the step to zero U1
+  is in range within 2 clocks and U2 within 7, and D2 leaves +1 after 9. The 123 came from
+  clocks 250 and 251, where Q1 and Q2 returned lo at zero input with U1 near +0.05 V,
+  which threw U2 to 0.4503 V, 0.3 mV beyond its range. We reran the bench with the
+  quantizer outputs and ladder nodes saved (overload, fast_hot, cshunt), which recovered
+  in 9 clocks as the plain bench did. Its two wrong decisions (clock 65, both quantizers,
+  with U1 at 1.27 V, and clock 251, Q1, with U1 at -0.17 V) fell on clock edges that
+  ngspice crossed in one step of 0.5 ns, with 7 to 10 timepoints in the 1.5 ns after the
+  edge against about 30 at the edges around them, and the comparator outputs moved before
+  clk_q had risen. The wrong decisions are a numerical failure of the kind that also stops
+  the runs, not a slow recovery of the loops, so we add no overload detector.
+- Several runs stopped with "timestep too small" at a rising clock edge under the sign-off
+  settings: reset_recovery at slow_cold at 35.25 clocks, overload at tt at 10.25 clocks
+  (still in reset), at fast_hot at 131.25 clocks and at slow_cold at 250.25 clocks. They
+  gave no figure. The figures marked cshunt come from reruns with `cshunt=1e-15`. The other
+  way round, reset_recovery at fast_hot ran through under the sign-off settings and
+  stopped at 54.25 clocks with cshunt.
+- Every stop we could repeat fell at one point of the clock waveform. With the 1 ns edges
+  of the old bench clock it came 0.5 ns into a rising edge, as the first clock buffer
+  crossed its threshold (reset_recovery, fast_hot, 27.47 us, and a deck of the bias block,
+  the clock buffers and the two quantizers alone, 39.19 us at fast_hot and 266.72 us at
+  tt). At the last accepted point every node sat within the rails, and itl4=100, Sparse in
+  place of KLU and the MOS model's induced gate noise switched off gave the same stop at
+  the same instant. The kit's MOS models run through ngspice's OSDI interface, which
+  evaluates them at the last Newton iterate, with no extrapolation from the accepted
+  states as the built-in models have, and a failed attempt does not restore the accepted
+  solution (ngspice source read: osdiload.c, niiter.c, dctran.c; not instrumented). So one
+  attempt that diverges over a step spanning a fast stage poisons every retry down to the
+  smallest step. The bench clock now has 0.1 ns edges, so a breakpoint ends each edge and
+  the steps that follow start short while the tree switches. The quantizer-and-clock deck
+  then ran 410 clocks at tt and at fast_hot with 0.1 ns and with 0.2 ns edges, and the
+  whole-modulator reset_recovery at fast_hot ran through. The clock pin now drives the two
+  tree buffers directly and the comparators have no local clock buffer, which leaves
+  fewer fast stages in each edge.
+- A looser truncation limit (`xtrtol=50`) cut the cost of a whole-modulator clock from
+  2.56 s to 1.71 s (150-clock sine, tt), and the DAC cell's charge per pulse moved by only
+  0.001% of Iu Ts against `xtrtol=7` (dac_match deck at the modulator's settings). It brought
+  the stops back at the comparators' decisions, though: the 150-clock sine stopped at
+  17.21 us with the tails switching, and so did a DC point at +0.25 of full scale at
+  17.22 us, with both comparator designs tried. Long steps also let comparators decide
+  wrongly without a stop (threshold bench). We kept `xtrtol=7`.
+- The sine bench ran its whole transient twice: after the analysis of its control
+  section, batch ngspice ran the netlist's analysis again because the deck held `.meas`
+  lines, this time with the co-simulated logic already spent ("This VVP simulation has
+  already run"), so the codes stayed at zero (500-clock sine runs, tt). The codes file
+  came from the first analysis, but the printed power and swings could come from the
+  second, and the run took twice its time. The measurements now run as `meas` commands in
+  the control section, and the deck runs one analysis (80-clock copy of the sine deck, tt).
