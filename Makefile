@@ -40,7 +40,7 @@ sine-precise: $(VENV)/ready $(COSIM)
 	signoff sim bench/precise.toml sine --corner tt --out build/sine_precise
 
 dc-transfer: $(VENV)/ready $(COSIM)
-	signoff sim $(LONG) dc_transfer --corner $(CORNER) --out build/dc_transfer
+	signoff sim $(CONFIG) dc_transfer --corner $(CORNER) --out build/dc_transfer
 
 dc-zero: $(VENV)/ready $(COSIM)
 	signoff sim $(LONG) dc_zero --samples 12 --out build/dc_zero
