@@ -116,8 +116,8 @@ built, and the item is on ``signoff/pending``.
      - Bring the cost of a clock to 1 s or less from its measured profile. Not reached:
        0.1 ns bench clock edges, a clock tree with no pin buffer and a comparator of 21 MOS
        took a clock from 579 to 385 Newton iterations, about 1.7 to 1.9 s, and the clock
-       edges alone leave about 200, so the sine and DC benches are make targets and their
-       rows are pending.
+       edges alone leave about 200. dc_transfer runs in CI, while the sine and the
+       mismatch runs are make targets and their rows are pending.
      - ``doc/runtime.rst``: the cost per clock, its profile and the time of a clean CI run.
    * - C4
      - If the co-simulation fails to load, every code stays at zero and the DC rows read a

@@ -232,7 +232,9 @@ points (2465 clocks), two 500-clock sines at 120 and 240 degrees and a 150-clock
 no stop, and the sign-off set of ``signoff/smash.toml`` at all three corners with no stop.
 The continuous tt sine stopped at 494.75 us (clock 1013), 0.65 ns after a rising edge of
 the bench clock, while the comparators decided. The stops are rarer, about one in 4,600
-clocks of this soak, but not gone.
+clocks of this soak, but not gone. At slow_cold the ``dc_transfer`` points at -0.25 and
++0.25 of full scale both stop at 15.7475 us (clock 32), on the ramp of the bench clock,
+while the other three points and all five at fast_hot run through.
 
 Consequences for CI
 -------------------
@@ -240,10 +242,11 @@ Consequences for CI
 The sign-off set of the plan (three continuous sines of 2632 clocks, fifteen DC points and
 twelve mismatch runs of 494 clocks, about 21,000 clocks) would take about 11 CPU hours at
 1.9 s a clock, and one tt sine alone about 85 minutes, against CI's limit of two hours on 8
-cores. The sine and the DC benches therefore run from ``bench/long.toml`` by make
-(``make sine``, ``make dc-transfer``, ``make dc-zero``) and their rows stay on
-``signoff/pending``. CI keeps the block benches, the logic bench, the clocked start-up and
-the short whole-modulator runs (overload and recovery from reset).
+cores. CI therefore runs ``dc_transfer`` (five points side by side at each corner) beside
+the block benches, the logic bench, the start-ups and the short whole-modulator runs
+(overload and recovery from reset). The sine and the mismatch runs of ``dc_zero`` run from
+``bench/long.toml`` by make (``make sine``, ``make dc-zero``), and their rows stay on
+``signoff/pending``.
 
 Sign-off run
 ------------

@@ -50,16 +50,16 @@ are silent in transient.
 | clocks to recover after 100 clocks at 1.2 times full scale | 1 | 0 (no overload reached) | 9 | ≤ 20 (own row) | schematic, CI `overload` |
 | clocks to track after full scale applied through reset | no figure (settled means spread 0.109) | 8 | no figure (U1, U2 out of range) | ≤ 20 (own row) | schematic, CI `reset_recovery` |
 | in-band SQNDR of D1+D2, -3 dBFS | stops at 494.75 us (clock 1013) | not run | not run | ≥ 74 dB | schematic, make `sine` |
-| offset at zero input | 0.00% of full scale | not run | not run | ±0.5% | schematic, make `dc-transfer` |
-| nonlinearity at ±0.25 of full scale | 0.0054% of full scale | not run | not run | ≤ 0.3% | schematic, make `dc-transfer` |
-| gain error | 0.59% | not run | not run | | schematic, make `dc-transfer` |
+| offset at zero input | 0.00% of full scale | stops at clock 32 | 0.00% of full scale | ±0.5% | schematic, CI `dc_transfer` |
+| nonlinearity at ±0.25 of full scale | 0.0054% of full scale | stops at clock 32 | 0.0027% of full scale | ≤ 0.3% | schematic, CI `dc_transfer` |
+| gain error | 0.59% | stops at clock 32 | 10.8% | | schematic, CI `dc_transfer` |
 | offset over 12 mismatch samples | not run | | | ±1.5% | make `dc-zero` |
 | power, running | not measured | | | ≤ 300 uW | from the sine run |
 
 A whole-modulator clock costs 385 Newton iterations at tt, about 1.7 to 1.9 s on one core,
 and the transients still stop now and then with "timestep too small" while the comparators
-decide (`doc/runtime.rst`), so the sine and the DC rows run by make and stand on
-`signoff/pending` with their reasons. Block figures that no row judges, such as the op-amp
+decide (`doc/runtime.rst`), so the sine and the mismatch runs of dc_zero run by make. Their rows, and the DC rows
+that stop at slow_cold, stand on `signoff/pending` with their reasons. Block figures that no row judges, such as the op-amp
 gain and the quantizer thresholds, are in `doc/notes/`.
 
 ## Ports
