@@ -230,11 +230,20 @@ at 17.22 us, both as the comparator tails turned on.
 The present circuit then ran, at tt with the sign-off settings, the five ``dc_transfer``
 points (2465 clocks), two 500-clock sines at 120 and 240 degrees and a 150-clock sine with
 no stop, and the sign-off set of ``signoff/smash.toml`` at all three corners with no stop.
-The continuous tt sine stopped at 494.75 us (clock 1013), 0.65 ns after a rising edge of
-the bench clock, while the comparators decided. The stops are rarer, about one in 4,600
-clocks of this soak, but not gone. At slow_cold the ``dc_transfer`` points at -0.25 and
-+0.25 of full scale both stop at 15.7475 us (clock 32), on the ramp of the bench clock,
-while the other three points and all five at fast_hot run through.
+The continuous tt sine stopped at 494.75 us (clock 1013), and two more at 45 and 90
+degrees stopped at 510.87 us (clock 1046) and 574.83 us (clock 1177), each 0.3 ns to
+0.6 ns after a rising edge of the bench clock began, while the comparators decided. None
+of the soak's runs stopped before 488.28 us, which is 2^-11 s and 1000 clocks, over about
+6,700 clocks at tt below that time, and all three sines stopped within 190 clocks after it. Above
+2^-11 s the resolution of a time value is 1.1e-19 s, half of ngspice's smallest step
+(1e-11 of the 20 ns step limit), so we suspect that the stops that remain at tt come from
+the resolution of time rather than from the circuit. This is not shown yet. The deck of the
+bias block, clock buffers and present quantizers alone, with no co-simulated logic, ran
+to 672.97 us (clock 1378) at tt before its first stop, also past 2^-11 s.
+
+At slow_cold the ``dc_transfer`` points at -0.25 and +0.25 of full scale both stop at
+15.7475 us (clock 32), on the ramp of the bench clock, while the other three points and
+all five at fast_hot run through.
 
 Consequences for CI
 -------------------
@@ -251,8 +260,9 @@ the block benches, the logic bench, the start-ups and the short whole-modulator 
 Sign-off run
 ------------
 
-``.ci/run`` on a fresh clone of the final commit with an empty HOME took 29 minutes 2
-seconds, 1628 s of it for the rows and 58 s for the two planted faults, while up to four
-other ngspice runs shared the machine's 8 cores. An earlier clean run of the same circuits,
-with a second clean run beside it, took 32 minutes 24 seconds. The overload runs (331
-clocks at three corners) set the length.
+``.ci/run`` on a fresh clone of commit 119aeda with an empty HOME took 32 minutes 24
+seconds, 1869 s of it for the rows and 34 s for the two planted faults, while two other
+ngspice runs shared the machine's 8 cores. The fifteen ``dc_transfer`` points set the
+length. The clean run of the commit before, without ``dc_transfer``, took 12 minutes 24
+seconds. The only commit after 119aeda records these times and the soak in the documents
+and in the reasons of ``signoff/pending``.

@@ -49,7 +49,7 @@ are silent in transient.
 | co-simulation ports out of the module's order | 0 | | | 0 | CI `logic` |
 | clocks to recover after 100 clocks at 1.2 times full scale | 1 | 0 (no overload reached) | 9 | ≤ 20 (own row) | schematic, CI `overload` |
 | clocks to track after full scale applied through reset | no figure (settled means spread 0.109) | 8 | no figure (U1, U2 out of range) | ≤ 20 (own row) | schematic, CI `reset_recovery` |
-| in-band SQNDR of D1+D2, -3 dBFS | stops at 494.75 us (clock 1013) | not run | not run | ≥ 74 dB | schematic, make `sine` |
+| in-band SQNDR of D1+D2, -3 dBFS | stops at clock 1013 (1046 and 1177 at 45° and 90°) | not run | not run | ≥ 74 dB | schematic, make `sine` |
 | offset at zero input | 0.00% of full scale | stops at clock 32 | 0.00% of full scale | ±0.5% | schematic, CI `dc_transfer` |
 | nonlinearity at ±0.25 of full scale | 0.0054% of full scale | stops at clock 32 | 0.0027% of full scale | ≤ 0.3% | schematic, CI `dc_transfer` |
 | gain error | 0.59% | stops at clock 32 | 10.8% | | schematic, CI `dc_transfer` |
@@ -83,7 +83,7 @@ logic into `build/dem/dem.vvp`.
 
 | command | what it does |
 | --- | --- |
-| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. At about 1.9 s a clock it needs about 85 minutes, and its last run stopped at clock 1013 (see Results) |
+| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. At about 1.9 s a clock it needs about 85 minutes, and its last runs stopped after about 1000 clocks (see Results) |
 | `make test` | pytest of the measurement code, then `signoff run signoff/smash.toml` |
 
 `make dc-transfer`, `make dc-zero`, `make overload`, `make reset-recovery` and
