@@ -18,11 +18,19 @@ Ibias vdd ibias 5u
 * supply is up. Its rising edge crosses vdd/2 a quarter clock plus 0.5 ns after
 * each sample instant k*ts, so the codes that change on the falling edge are
 * sampled half a clock after they settle.
-* The clock pin is driven by a core buffer, so its edges take 0.1 ns. The
-* breakpoint at the end of each edge keeps the simulator's steps short while the
-* clock tree and the comparators switch. With 1 ns edges a single step could span
-* a buffer crossing its threshold, and Newton diverged (doc/runtime.rst).
-Vclock clock_source 0 PULSE(0 {vdd} {4.25*ts+0.45n} 0.1n 0.1n {ts/2-0.1n} {ts})
+* The clock pin is driven by a core buffer, so its edges take 0.1 ns. The clock is
+* a repeating PWL, and each of its points is a breakpoint of the simulator:
+* - its period starts in the low phase, a quarter clock before the rising edge.
+*   ngspice's PULSE source loses the breakpoint at the end of a rising edge
+*   whenever floor((t - td)/per) rounds down at the start of a period, about half
+*   the edges beyond 2^-11 s (scripts/pulse_breakpoints.py), and one step then
+*   spans the switching of the clock buffers (doc/runtime.rst);
+* - the flat points every 0.25 ns for 1.5 ns after the end of the rising edge, and
+*   2 ns and 2.5 ns after it, restart the step while the comparators integrate and
+*   regenerate. Steps of 0.15 ns to 0.25 ns there made Newton diverge at slow_cold.
+Vclock clock_source 0 PWL(0 0 {0.25*ts+0.45n} 0 {0.25*ts+0.55n} {vdd} {0.25*ts+0.8n} {vdd} {0.25*ts+1.05n} {vdd}
++ {0.25*ts+1.3n} {vdd} {0.25*ts+1.55n} {vdd} {0.25*ts+1.8n} {vdd} {0.25*ts+2.05n} {vdd} {0.25*ts+2.55n} {vdd}
++ {0.25*ts+3.05n} {vdd} {0.75*ts+0.45n} {vdd} {0.75*ts+0.55n} 0 {ts} 0) r=0 td={4*ts}
 Rclock clock_source clk 50
 Vreset reset_source 0 PWL(0 0 {reset_cycles*ts} 0 {reset_cycles*ts+1n} {vdd})
 Rreset reset_source rst_n 1k

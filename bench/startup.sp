@@ -13,14 +13,17 @@ Vss vss 0 0
 Ibias vdd ibias 5u
 
 * CLOCK, RESET AND INPUT
-* As in the modulator rig, the clock starts once the supply is up, with 0.1 ns
-* edges, and rst_n rises after 30 clocks. A DC input of half full scale starts with rst_n, so the bias and
+* The clock is that of the modulator rig (bench/rig.sp): it starts once the supply is
+* up, with 0.1 ns edges, and rst_n rises after 30 clocks. A DC input of half full scale starts with rst_n, so the bias and
 * common-mode loops settle while the codes and DACs switch. At zero input the codes
 * can stay at zero, which would hide a logic that failed to load. The operating
 * point has the clock and rst_n low and no differential input. With clock_on=0
 * the clock and rst_n stay low through the ramp, which shows the bias and
 * common-mode loops starting alone.
-Vclock clock_source 0 PULSE(0 {clock_on*vdd} {4.25*ts} 0.1n 0.1n {ts/2-0.1n} {ts})
+Vclock clock_source 0 PWL(0 0 {0.25*ts+0.45n} 0 {0.25*ts+0.55n} {clock_on*vdd} {0.25*ts+0.8n} {clock_on*vdd}
++ {0.25*ts+1.05n} {clock_on*vdd} {0.25*ts+1.3n} {clock_on*vdd} {0.25*ts+1.55n} {clock_on*vdd}
++ {0.25*ts+1.8n} {clock_on*vdd} {0.25*ts+2.05n} {clock_on*vdd} {0.25*ts+2.55n} {clock_on*vdd}
++ {0.25*ts+3.05n} {clock_on*vdd} {0.75*ts+0.45n} {clock_on*vdd} {0.75*ts+0.55n} 0 {ts} 0) r=0 td={4*ts}
 Rclock clock_source clk 50
 Vreset reset_source 0 PWL(0 0 {reset_cycles*ts} 0 {reset_cycles*ts+1n} {clock_on*vdd})
 Rreset reset_source rst_n 1k

@@ -11,9 +11,80 @@ Cost of a clock
 ---------------
 
 All figures are ngspice 45 through ``signoff sim``, one thread a run, on this machine
-while other runs shared its cores, and all come from the schematic. The settings are those
-of ``signoff/smash.toml``: gear, ``reltol=1e-3``, KLU, ``xtrtol=7`` and a 20 ns step
-limit. The run is 150 clocks of the -3 dBFS sine at tt. Timepoints and Newton iterations
+while other runs shared its cores, and all come from the schematic. The run is 150 clocks
+of the -3 dBFS sine at tt. The sign-off settings of ``signoff/smash.toml`` are gear,
+``reltol=1e-3``, KLU, ``xtrtol=7`` and a 20 ns step limit, with the bench clock of
+``bench/rig.sp``: a PWL that repeats from its low phase, with flat points every 0.25 ns
+for 1.5 ns after the end of the rising edge and 2 ns and 2.5 ns after it (see Stops).
+Timepoints and Newton iterations are ngspice's own counters (``rusage``). The seconds
+move with the load of the machine (7 to 11 other ngspice runs shared the 8 cores in these
+runs), so the iterations are the steadier figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, present circuit (314 MOS)
+     - s a clock
+     - timepoints a clock, accepted and rejected
+     - iterations a timepoint
+     - iterations a clock
+   * - present clock, ``xtrtol=50``
+     - 0.93
+     - 103.1 and 3.6
+     - 3.26
+     - 348
+   * - flat points every 0.5 ns after the rising edge, ``xtrtol=50``
+     - 1.36
+     - 91.7 and 4.4
+     - 3.47
+     - 334
+   * - as above, ``xtrtol=20``
+     - 1.47
+     - 99.7 and 7.0
+     - 3.40
+     - 363
+   * - as above, ``xtrtol=7``
+     - 1.74
+     - 116.5 and 13.9
+     - 3.24
+     - 423
+   * - flat points after both edges, ``xtrtol=7``
+     - 1.89
+     - 134.6 and 12.0
+     - 3.18
+     - 466
+   * - the former PULSE clock, ``xtrtol=7`` (the settings before)
+     - 1.51
+     - 94.7 and 14.1
+     - 3.54
+     - 385
+   * - PULSE clock, ``xtrtol=15``
+     - 1.29
+     - 82.7 and 8.0
+     - 3.74
+     - 340
+   * - PULSE clock, ``xtrtol=7``, 40 ns step limit
+     - 1.80
+     - 85.2 and 14.3
+     - 3.66
+     - 364
+
+The flat points of the clock restart the step while the comparators decide, which adds
+timepoints at the rising edge: with ``xtrtol=7`` a clock takes 423 iterations against 385
+with the PULSE clock. ``xtrtol=50`` takes most of the truncation rejections away (3.6 a
+clock against 14.1) and brings a clock to 348 iterations, but a fast_hot sine stopped with
+it (see Stops), so the sign-off settings keep ``xtrtol=7``. No 150-clock run was made with
+the present clock at ``xtrtol=7``; the whole sines give its cost under the load of CI
+(Sign-off run). The tt sine with the 0.5 ns points and ``xtrtol=7`` took 57.3 minutes for
+2632 clocks, 1.31 s a clock, while seven other runs shared the cores. Trapezoidal
+integration with the PULSE clock stopped at 34.79 us, which is not an edge that lost its
+breakpoint, and was not taken.
+
+Earlier rigs
+------------
+
+These runs had the PULSE bench clock and ``xtrtol=7``, gear, ``reltol=1e-3``, KLU and a 20 ns
+step limit. The run is 150 clocks of the -3 dBFS sine at tt. Timepoints and Newton iterations
 are ngspice's own counters (``rusage``). CPU time an iteration moved between 4.4 ms and
 4.9 ms with the load of the machine, so the iterations are the steadier figure.
 
@@ -25,13 +96,13 @@ are ngspice's own counters (``rusage``). CPU time an iteration moved between 4.4
      - timepoints a clock, accepted and rejected
      - iterations a timepoint
      - iterations a clock
-   * - present rig and circuit, with the reset switches and the trimmed comparator
+   * - PULSE rig and present circuit, with the reset switches and the trimmed comparator
        (about ten other ngspice runs shared the cores)
      - 2.55
      - 94.7 and 14.1
      - 3.54
      - 385
-   * - present rig, earlier comparator and quantizer
+   * - PULSE rig, earlier comparator and quantizer
      - 1.91
      - 100.5 and 16.2
      - 3.64
@@ -56,7 +127,7 @@ are ngspice's own counters (``rusage``). CPU time an iteration moved between 4.4
      - 213.1 and 68.5
      - 3.49
      - 983
-   * - present circuit, quantizer clocks held, codes frozen (diagnosis only)
+   * - present circuit, PULSE rig, quantizer clocks held, codes frozen (diagnosis only)
      - 1.01
      - 66.5 and 6.9
      - 2.74
@@ -67,20 +138,20 @@ comparator of ``doc/notes/quantizer.md``, with 21 MOS in place of 33 and no loca
 buffer in the quantizer, which took the modulator from 362 to 314 MOS with the reset
 switches. The first two:
 
-- The bench clock now has 0.1 ns edges, as a core buffer would deliver to the clock pin.
+- The bench clock got 0.1 ns edges, as a core buffer would deliver to the clock pin.
   With 1 ns edges the clock buffers switched in the middle of the ramp, where the steps
   were 100 ps to 150 ps and spanned their edges, and the ramp's end breakpoint then
-  restarted the steps at 2 ps to 4 ps. Now the ramp is over before the buffers switch.
+  restarted the steps at 2 ps to 4 ps. With 0.1 ns the ramp is over before the buffers switch.
   This saved 18% of the iterations. Edges of 0.05 ns and 0.2 ns took 447 and 451
   iterations a clock in the present circuit.
-- The clock pin drives the quantizer and dem clock buffers directly. The buffer in front
+- The clock pin drives the quantizer and dem clock buffers directly since. The buffer in front
   of them added two switching stages to every edge and cost another 10%.
 
 Where the timepoints fall
 -------------------------
 
-After reset, of the 104 accepted timepoints of a clock, 33 fall within 2 ns of the rising
-edge and 36 within 2 ns of the falling edge. Another 15 fall from 2 ns to 50 ns after the
+In the PULSE rig with ``xtrtol=7``, after reset, of the 104 accepted timepoints of a clock,
+33 fall within 2 ns of the rising edge and 36 within 2 ns of the falling edge. Another 15 fall from 2 ns to 50 ns after the
 edges, while the steps grow back, and 19 are the 20 ns step limit between the edges.
 
 - The bench clock sets four breakpoints a clock, at the corners of its ramps.
@@ -100,9 +171,8 @@ With the quantizer clocks held, so that nothing decides and no DAC switches, a c
 still takes 201 iterations. About 17 timepoints of each edge remain even then, because
 the step restarts at a few picoseconds after each corner of the bench clock and grows by
 at most a factor of two a step back to 20 ns. The quantizer decisions and resets and all
-that follows them take the other 223 iterations of a clock. The cost is therefore about
-1.9 s a clock against the budget of 1 s on an idle machine, and the rest alone uses about
-the whole budget.
+that follows them take the other 223 iterations of a clock. In that rig a clock cost
+about 1.9 s against the budget of 1 s.
 
 Settings that were tried
 ------------------------
@@ -181,88 +251,105 @@ limit and ``chgtol=1e-13`` each stopped the run.
 Stops
 -----
 
-The stops come from Newton attempts that diverge while a fast stage switches inside one
-step. Every stop we could repeat fell at one point of the clock waveform. With the earlier
-1 ns bench clock edges it came 0.5 ns into a rising edge, where the first clock buffer
-crosses its threshold. At the last accepted point every node sat within the rails, and the
-same stop came at the same instant with ``itl4=100``, with Sparse in place of KLU and with
-the MOS model's induced gate noise switched off. ngspice evaluates the kit's OSDI models at
+Two causes were found, both in how the steps fall around the rising clock edge. In both,
+one Newton attempt diverges over a step that spans a fast change, and every retry then
+fails down to the smallest step of 2.5e-20 s: ngspice evaluates the kit's OSDI models at
 the last Newton iterate and does not go back to the accepted solution after a failed
 attempt (from reading ngspice's ``osdiload.c``, ``niiter.c`` and ``dctran.c``; ngspice was
-not instrumented), so one diverged attempt leaves every retry starting from the diverged
-point, down to the smallest step of 2.5e-20 s.
+not instrumented). ``itl4=50`` or 100, Sparse in place of KLU and the MOS model's induced
+gate noise switched off gave the same stop at the same instant each time.
 
-A deck of the bias block, the clock buffers and the two quantizers alone, with slow sine
-inputs, stops in the same way without the loops or the logic, and it costs half as much
-to soak. All runs are on the schematic with the committed comparator of that time.
+**The bench clock lost the breakpoint at the end of its rising edge.** At each corner of a
+PULSE source that the transient reaches, ngspice asks for the next corner from
+time = t - td less whole periods, per*floor(time/per), plus a margin. At the start of a
+period floor() can round down, so that the time in the period comes out a few 1e-20 s
+short of per. ngspice then asks for a breakpoint that close to the present one, drops it,
+and never asks for the end of the rising edge (from reading ngspice's ``vsrcacct.c`` and
+``cktsetbk.c``). The step after the edge is then not cut, and it spans the switching of
+the clock buffers. ``scripts/pulse_breakpoints.py`` repeats that arithmetic for the rig's
+former clock (PULSE, 0.1 ns edges, delay 4.25 clocks plus 0.45 ns): 15 of the first 1000
+rising edges lose their breakpoint, 484 of the 1000 after 2^-11 s (488.28 us) and 168 of
+the 659 after 2^-10 s. Every stop of that rig falls 0.1 ns to 0.6 ns after one of those
+edges, which is within the six digits of ngspice's message:
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench clock edges
-     - Truncation
-     - tt
-     - fast_hot
-   * - 1 ns
-     - ``trtol=7``
-     - stop at 266.7 us (clock 546)
-     - stop at 39.2 us (clock 80), also with ``itl4=100``, Sparse or no gate noise
-   * - 0.1 ns and 0.2 ns
-     - ``trtol=7``
-     - 410 clocks each, no stop
-     - 410 clocks each, no stop
-   * - 0.1 ns
-     - ``trtol=50``
-     - stop at 30.4 us
-     -
-   * - 1 ns
-     - ``trtol=1000``
-     -
-     - stop at 91.9 us
+   * - Run (all with the PULSE clock of that time)
+     - Stop
+     - Edge without breakpoint
+   * - tt sine, three phases (``make sine``)
+     - 494.75 us, 510.87 us, 574.83 us
+     - 0.57 ns, 0.29 ns, 0.45 ns before
+   * - tt DC point at +0.0625 of full scale
+     - 545.04 us
+     - 0.40 ns before
+   * - slow_cold ``dc_transfer`` at -0.25 and +0.25 of full scale (CI)
+     - 15.7475 us
+     - 0.02 ns before
+   * - bias, clock buffers and quantizers alone, tt, four decks
+     - 611.94 us, 672.97 us (two input waves), 785.28 us
+     - 0.07 ns to 0.23 ns before
 
-The rig now has 0.1 ns clock edges, so a breakpoint ends each edge and the steps after it
-start at a few picoseconds while the tree switches. The clock pin drives the two tree
-buffers directly, and the comparators take the tree's clock with no local buffer, so
-their tails turn on with its 0.6 ns edge. ``xtrtol`` stays at 7. At 50 the whole-modulator
-clock cost 1.71 s against 2.56 s, but the 150-clock sine stopped at 17.21 us and a DC point
-at 17.22 us, both as the comparator tails turned on.
+The same arithmetic with the older delay of 4.25 clocks loses the edges at 35.25 clocks
+(17.21 us) and 250.25 clocks. Those are where the runs with ``xtrtol=50`` stopped in the
+previous rig (17.21 us and 17.22 us) and where overload at slow_cold and reset_recovery at
+slow_cold stopped (250.25 and 35.25 clocks). The stops blamed on ``xtrtol=50`` before came
+from this. The deck of the bias block, clock buffers and quantizers alone, with slow sine
+inputs, tells the two explanations apart:
 
-The present circuit then ran, at tt with the sign-off settings, the five ``dc_transfer``
-points (2465 clocks), two 500-clock sines at 120 and 240 degrees and a 150-clock sine with
-no stop, and the sign-off set of ``signoff/smash.toml`` at all three corners with no stop.
-The continuous tt sine stopped at 494.75 us (clock 1013), and two more at 45 and 90
-degrees stopped at 510.87 us (clock 1046) and 574.83 us (clock 1177), each 0.3 ns to
-0.6 ns after a rising edge of the bench clock began, while the comparators decided. None
-of the soak's runs stopped before 488.28 us, which is 2^-11 s and 1000 clocks, over about
-6,700 clocks at tt below that time, and all three sines stopped within 190 clocks after it. Above
-2^-11 s the resolution of a time value is 1.1e-19 s, half of ngspice's smallest step
-(1e-11 of the 20 ns step limit), so we suspect that the stops that remain at tt come from
-the resolution of time rather than from the circuit. This is not shown yet. The deck of the
-bias block, clock buffers and present quantizers alone, with no co-simulated logic, ran
-to 672.97 us (clock 1378) at tt before its first stop, also past 2^-11 s.
+- Its runs from time zero ran about 1000 clocks each below 2^-11 s with no stop (five
+  runs), and stopped 250 to 610 clocks after it.
+- With the clock started at 601.7 us, two runs stopped after 146 and 235 clocks, one of
+  them at the same instant as the runs from time zero with the same input (672.97 us).
+- With the inputs shifted back by 614 clocks, so that the input of each stop falls below
+  2^-11 s, both runs went 1024 clocks (500 us) with no stop.
+- With the clock as a PWL that repeats from the middle of its low phase, the same deck
+  ran 2660 clocks (1.3 ms) at tt with no stop, where the PULSE clock stopped at 672.97 us.
 
-At slow_cold the ``dc_transfer`` points at -0.25 and +0.25 of full scale both stop at
-15.7475 us (clock 32), on the ramp of the bench clock, while the other three points and
-all five at fast_hot run through.
+A PWL that repeats loses at most the breakpoint at the start of its period, which now lies
+in the flat low phase 122 ns before the rising edge, and the step of 20 ns at most that
+follows it still asks for the rising edge in time (the PWL code of a recent ``vsrcacct.c`` was read;
+``scripts/pulse_breakpoints.py`` repeats it for the clock of ``bench/rig.sp`` and reaches
+the end of all 2659 rising edges of 1.3 ms, while 657 period starts go unasked).
+
+**Steps of 0.15 ns to 0.25 ns while the comparators integrate made Newton diverge at
+slow_cold.** With the PWL clock, the slow_cold DC point at +0.25 of full scale stopped at
+2.565 us, 1.5 ns after the second rising edge, after an accepted step of 0.21 ns over which
+the set node of the Q1 latches rose by 0.8 V. With ``xtrtol=50`` and flat points every
+0.5 ns after the edge, the point at -0.5 of full scale stopped at 22.58 us, 0.9 ns after a
+rising edge, where the comparator tails discharged and the steps had grown to 0.14 ns; with
+``xtrtol=20`` and the same points it stopped at 203.74 us, again 1 ns after the edge. The
+rig's clock now has flat points every 0.25 ns for 1.5 ns after the end of the rising edge,
+and 2 ns and 2.5 ns after it, each of which restarts the step while the comparators
+integrate and regenerate. That point then ran its 493 clocks with ``xtrtol=50`` and with
+``xtrtol=7`` with no stop. The earlier cut, with one point every 0.5 ns, ran 250 us at
+slow_cold with ``xtrtol=7`` (two DC points), and a whole tt sine of 2632 clocks.
+
+With the present clock and ``xtrtol=50``, the five slow_cold DC points ran through, but the
+fast_hot sine stopped at 937.62 us (clock 1920), within about a nanosecond of a rising
+edge, with U1 up to 0.77 V; with ``xtrtol=50`` and the 0.5 ns points the tt sine stopped at
+632.94 us, 0.9 ns after a rising edge. The sign-off settings therefore keep ``xtrtol=7``.
+
 
 Consequences for CI
 -------------------
 
-The sign-off set of the plan (three continuous sines of 2632 clocks, fifteen DC points and
-twelve mismatch runs of 494 clocks, about 21,000 clocks) would take about 11 CPU hours at
-1.9 s a clock, and one tt sine alone about 85 minutes, against CI's limit of two hours on 8
-cores. CI therefore runs ``dc_transfer`` (five points side by side at each corner) beside
-the block benches, the logic bench, the start-ups and the short whole-modulator runs
-(overload and recovery from reset). The sine and the mismatch runs of ``dc_zero`` run from
-``bench/long.toml`` by make (``make sine``, ``make dc-zero``), and their rows stay on
+CI runs the three continuous sines (2632 clocks each), the fifteen ``dc_transfer`` points
+(493 clocks each), the block benches, the logic bench, the start-ups and the short
+whole-modulator runs (overload and recovery from reset), about 17,000 clocks. signoff
+starts the runs in the order of the rows, so the three sines, which set the length, start
+first. ``dc_transfer`` runs its five points one after another in each corner
+(``--jobs 1``), so that no more runs than cores share the machine: with the five side by
+side, fifteen DC runs and three sines would share eight cores and the sines would take
+more than CI's two hours. The twelve mismatch runs of ``dc_zero`` (5,900 clocks) do not
+fit beside them; they run by make (``make dc-zero``) and ``offset_mismatch`` stays on
 ``signoff/pending``.
 
 Sign-off run
 ------------
 
-``.ci/run`` on a fresh clone of commit 119aeda with an empty HOME took 32 minutes 24
-seconds, 1869 s of it for the rows and 34 s for the two planted faults, while two other
-ngspice runs shared the machine's 8 cores. The fifteen ``dc_transfer`` points set the
-length. The clean run of the commit before, without ``dc_transfer``, took 12 minutes 24
-seconds. The only commit after 119aeda records these times and the soak in the documents
-and in the reasons of ``signoff/pending``.
+The CI time of this rig and its settings is not recorded yet.
+
+``.ci/run`` on a fresh clone of commit 119aeda (the PULSE rig, no sine, ``dc_transfer``
+side by side) took 32 minutes 24 seconds.

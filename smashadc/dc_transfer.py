@@ -1,4 +1,4 @@
-"""The dc_transfer command bench: weighted DC means of D1+D2 at five inputs, run side by side."""
+"""The dc_transfer command bench: weighted DC means of D1+D2 at five inputs, one one-thread run each."""
 
 import argparse
 import os
@@ -26,6 +26,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--points", type=float, nargs="+", default=list(dc.POINTS),
                         help="inputs to run, as fractions of full scale (the transfer figures need all five)")
+    parser.add_argument("--jobs", type=int, default=len(dc.POINTS),
+                        help="runs at a time; the default runs all the points side by side")
     args = parser.parse_args(argv)
     unknown = [fraction for fraction in args.points if fraction not in dc.POINTS]
     if unknown:
@@ -38,7 +40,7 @@ def main(argv=None):
                                  record + CHECK_CYCLES, check_pulse(record))
              for fraction in args.points}
     try:
-        runs.run_all(decks.values())
+        runs.run_all(decks.values(), jobs=args.jobs)
         means = {}
         for fraction, path in decks.items():
             d1, d2 = runs.codes_after_reset(path.parent, vdd)

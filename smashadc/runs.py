@@ -135,24 +135,31 @@ def deck(title, folder, params, cycles, lines=()):
     ])
 
 
-def run_all(decks, outputs=("codes.txt",)):
-    """Run the decks side by side, one ngspice thread each; raise RunError if any fails.
+def run_all(decks, outputs=("codes.txt",), jobs=None):
+    """Run the decks, one ngspice thread each and at most jobs at a time (all at once by default);
+    raise RunError if any fails.
 
     A deck fails if ngspice fails, its log holds a d_cosim warning, or a file of outputs
     is not written in its folder. outputs may also map each deck to its own files.
     """
     decks = list(decks)
     expected = outputs if isinstance(outputs, dict) else {path: outputs for path in decks}
-    running = []
-    for path in decks:
-        for name in expected[path]:
-            (path.parent / name).unlink(missing_ok=True)
-        with open(path.with_suffix(".log"), "w") as log:
-            running.append((path, subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
-                                                   stderr=subprocess.STDOUT)))
+    jobs = len(decks) if jobs is None else max(1, jobs)
+    codes_of = {}
+    waiting, running = list(decks), []
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            path = waiting.pop(0)
+            for name in expected[path]:
+                (path.parent / name).unlink(missing_ok=True)
+            with open(path.with_suffix(".log"), "w") as log:
+                running.append((path, subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log,
+                                                       stderr=subprocess.STDOUT)))
+        path, process = running.pop(0)
+        codes_of[path] = process.wait()
     failed = []
-    for path, process in running:
-        code = process.wait()
+    for path in decks:
+        code = codes_of[path]
         missing = [name for name in expected[path] if not (path.parent / name).is_file()]
         try:
             check_log(path.with_suffix(".log"))

@@ -135,7 +135,7 @@ def command(tmp_path, monkeypatch):
         (folder / "params.txt").write_text(str(params["vin_dc"]))
         return folder / "run.sp"
 
-    def run_all(decks):
+    def run_all(decks, jobs=None):
         for path in decks:
             fraction = float((path.parent / "params.txt").read_text()) / dc_transfer.FULL_SCALE_V
             write_codes(path.parent, None if means[fraction] is None else stream(means[fraction]))

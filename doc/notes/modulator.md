@@ -189,7 +189,8 @@ small" (see the design failures).
   the stops back at the comparators' decisions, though: the 150-clock sine stopped at
   17.21 us with the tails switching, and so did a DC point at +0.25 of full scale at
   17.22 us, with both comparator designs tried. Long steps also let comparators decide
-  wrongly without a stop (threshold bench). We kept `xtrtol=7`.
+  wrongly without a stop (threshold bench). We kept `xtrtol=7`. Both stops fell on rising
+  edges that had lost their breakpoint (next entry), so they said nothing about `xtrtol`.
 - The sine bench ran its whole transient twice: after the analysis of its control
   section, batch ngspice ran the netlist's analysis again because the deck held `.meas`
   lines, this time with the co-simulated logic already spent ("This VVP simulation has
@@ -197,3 +198,31 @@ small" (see the design failures).
   came from the first analysis, but the printed power and swings could come from the
   second, and the run took twice its time. The measurements now run as `meas` commands in
   the control section, and the deck runs one analysis (80-clock copy of the sine deck, tt).
+- The whole-modulator runs still stopped with "timestep too small" 0.1 ns to 0.6 ns after
+  a rising edge of the bench clock, and almost only beyond 488.28 us (2^-11 s): the tt sine
+  at clocks 1013, 1046 and 1177, a tt DC point at clock 1116, the slow_cold DC points at
+  clock 32. Cause: ngspice's PULSE source asks for each next corner from the time in the
+  period, t - td less per*floor((t - td)/per). At the start of a period floor() can round
+  down, the time comes out a few 1e-20 s short of per, the request for the end of the
+  rising edge becomes one for a breakpoint 1e-20 s ahead, and ngspice drops it. The step
+  after the edge then spans the clock buffers' switching and Newton diverges. Repeating the
+  arithmetic (`scripts/pulse_breakpoints.py --pulse`) puts every one of those stops on such
+  an edge: 15 of the first 1000 edges, and about half of them after 2^-11 s. The deck of the
+  bias block, clock buffers and quantizers alone stopped at the same instant with its clock
+  started at 601.7 us as from time zero, and ran 1024 clocks with no stop with its inputs
+  shifted back by 614 clocks. Fix: the rig's clock is a PWL that repeats from the middle of
+  its low phase, where a lost breakpoint costs nothing; that deck then ran 2660 clocks at tt
+  with no stop. The start-up bench takes the same clock.
+- With the PWL clock and `xtrtol=7`, the slow_cold DC point at +0.25 of full scale stopped
+  at 2.565 us, 1.5 ns after a rising edge, after a step of 0.21 ns over which the Q1 set
+  nodes rose by 0.8 V; with flat points every 0.5 ns after the edge and `xtrtol=50` the point
+  at -0.5 of full scale stopped 0.9 ns after an edge (22.58 us), and with `xtrtol=20` 1 ns
+  after one (203.74 us), each time with the steps at 0.14 ns to 0.25 ns while the
+  comparator tails discharged. Cause: Newton diverges over such a step through the
+  comparators' integration and regeneration. Fix: flat points of the clock every 0.25 ns for
+  1.5 ns after the end of the rising edge, and 2 ns and 2.5 ns after it, restart the step
+  there; the point at -0.5 of full scale then ran its 493 clocks at slow_cold with
+  `xtrtol=50` and with `xtrtol=7`. With `xtrtol=50` the fast_hot sine still stopped at
+  937.62 us (clock 1920), within about a nanosecond of a rising edge, so the sign-off
+  settings keep `xtrtol=7`, under which no run with this clock has stopped (doc/runtime.rst).
+
