@@ -30,7 +30,7 @@ logic: $(VENV)/ready
 
 # MAIN JOB
 sine: $(VENV)/ready $(COSIM)
-	signoff sim $(CONFIG) sine --corner $(CORNER) --out build/sine
+	signoff sim $(LONG) sine --corner $(CORNER) --out build/sine
 	mkdir -p doc/plots
 	python -m smashadc.sine build/sine/spec/sine/$(CORNER)/codes.txt --corner $(CORNER) \
 	  --plot doc/plots/spectrum_$(CORNER).png

@@ -77,7 +77,8 @@ built, and the item is on ``signoff/pending``.
      - Offset takes dc_transfer's zero point, power comes from the typical sine run and the
        mismatch run has 12 samples.
      - The cost of a whole-modulator clock and its profile are in ``doc/runtime.rst``. At
-       about 2.6 s a clock against the plan's 0.4 s the finding stays open (see C3).
+       about 1.4 s a clock against the plan's 0.4 s the sines and the 12 mismatch runs do
+       not fit CI, and the finding stays open (see C3).
    * - S1
      - The quantizer ladder divided vdd, so at slow_cold the Q2 spacing fell against a fixed
        I2 while Rz2 and C2 rose, and loop 2 approached a pole at -1.
@@ -100,8 +101,7 @@ built, and the item is on ``signoff/pending``.
      - high
      - One continuous transient per corner, 2560 samples after settling. The segmented
        bench and its code were removed.
-     - ``sine`` of ``bench/long.toml`` (``make sine``) is one transient. It does not yet
-       finish (C5).
+     - ``sine`` of ``bench/long.toml`` (``make sine``) is one transient at each corner.
    * - C2
      - An unknown band at the clock bridge clocks dem twice when a timepoint falls inside
        it, which undoes the mismatch shaping.
@@ -109,15 +109,14 @@ built, and the item is on ``signoff/pending``.
      - Every adc_bridge input of the co-simulated dem reads at one threshold, vdd/2.
      - ``sine`` of ``bench/long.toml`` saves the four cell codes and rebuilds the running
        sum of (B - A) from them (own row ``dem_sum``, within +-2), tested in
-       ``tests/test_sine.py``. No sine has finished yet (C5).
+       ``tests/test_sine.py``.
    * - C3
      - The CI set at 2 s a clock needs about 110 of CI's 120 minutes.
      - high
-     - Bring the cost of a clock to 1 s or less from its measured profile. Not reached:
-       0.1 ns bench clock edges, a clock tree with no pin buffer and a comparator of 21 MOS
-       took a clock from 579 to 385 Newton iterations, about 1.7 to 1.9 s, and the clock
-       edges alone leave about 200. dc_transfer runs in CI, while the sine and the
-       mismatch runs are make targets and their rows are pending.
+     - Bring the cost of a clock to 1 s or less from its measured profile. Not reached
+       with the sign-off settings: the clock costs about 1.4 s while eight runs share the
+       cores, so the three sines would take an hour of CI. They and the mismatch runs of
+       ``dc_zero`` are make targets, and their rows are pending with the make figures.
      - ``doc/runtime.rst``: the cost per clock, its profile and the time of a clean CI run.
    * - C4
      - If the co-simulation fails to load, every code stays at zero and the DC rows read a
@@ -131,10 +130,10 @@ built, and the item is on ``signoff/pending``.
    * - C5
      - One clean run does not show that the "timestep too small" stops are gone.
      - medium
-     - Find the cause of each stop and fix it. Found: a Newton attempt that diverges
-       while a fast stage switches inside one step leaves every retry at the diverged
-       point, because ngspice evaluates the OSDI models at the last iterate. The bench
-       clock now has 0.1 ns edges and the tree fewer stages. Not closed: a tt soak of
-       3,615 clocks and the sign-off set ran with no stop, but the tt sine stopped at
-       clock 1013.
-     - The soak of ``doc/runtime.rst``; the stops stand on ``signoff/pending``.
+     - Find the cause of each stop and fix it. Found two: ngspice's PULSE source lost the
+       breakpoint at the end of about half the rising edges after 2^-11 s, so one step
+       spanned the clock buffers' switching; and steps of 0.15 ns to 0.25 ns through the
+       comparators' decisions made Newton diverge at slow_cold. The rig's clock is a PWL
+       that repeats from its low phase, with flat points that restart the step while the
+       comparators decide.
+     - The soak and the sign-off run of ``doc/runtime.rst``, ``tests/test_clock.py``.

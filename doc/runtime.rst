@@ -28,6 +28,16 @@ runs), so the iterations are the steadier figure.
      - timepoints a clock, accepted and rejected
      - iterations a timepoint
      - iterations a clock
+   * - sign-off settings and clock (``xtrtol=7``), while the host's CPU was throttled
+     - 2.98
+     - 127.8 and 12.2
+     - 3.19
+     - 447
+   * - as above at slow_cold, same conditions
+     - 2.86
+     - 123.4 and 7.3
+     - 3.28
+     - 428
    * - present clock, ``xtrtol=50``
      - 0.93
      - 103.1 and 3.6
@@ -73,10 +83,12 @@ The flat points of the clock restart the step while the comparators decide, whic
 timepoints at the rising edge: with ``xtrtol=7`` a clock takes 423 iterations against 385
 with the PULSE clock. ``xtrtol=50`` takes most of the truncation rejections away (3.6 a
 clock against 14.1) and brings a clock to 348 iterations, but a fast_hot sine stopped with
-it (see Stops), so the sign-off settings keep ``xtrtol=7``. No 150-clock run was made with
-the present clock at ``xtrtol=7``; the whole sines give its cost under the load of CI
-(Sign-off run). The tt sine with the 0.5 ns points and ``xtrtol=7`` took 57.3 minutes for
-2632 clocks, 1.31 s a clock, while seven other runs shared the cores. Trapezoidal
+it (see Stops), so the sign-off settings keep ``xtrtol=7``, at 447 iterations a clock.
+The first two rows ran while the virtual machine lost about a quarter of its CPU time to
+its host (24% steal in ``top``): the ``xtrtol=50`` run, repeated then with the same
+counters to the last iteration, took 373 s against 140 s before. The tt sine with the
+0.5 ns points and ``xtrtol=7`` took 57.3 minutes for 2632 clocks, 1.31 s a clock, while
+seven other runs shared the cores. Trapezoidal
 integration with the PULSE clock stopped at 34.79 us, which is not an edge that lost its
 breakpoint, and was not taken.
 
@@ -335,16 +347,19 @@ edge, with U1 up to 0.77 V; with ``xtrtol=50`` and the 0.5 ns points the tt sine
 Consequences for CI
 -------------------
 
-CI runs the three continuous sines (2632 clocks each), the fifteen ``dc_transfer`` points
-(493 clocks each), the block benches, the logic bench, the start-ups and the short
-whole-modulator runs (overload and recovery from reset), about 17,000 clocks. signoff
-starts the runs in the order of the rows, so the three sines, which set the length, start
-first. ``dc_transfer`` runs its five points one after another in each corner
-(``--jobs 1``), so that no more runs than cores share the machine: with the five side by
-side, fifteen DC runs and three sines would share eight cores and the sines would take
-more than CI's two hours. The twelve mismatch runs of ``dc_zero`` (5,900 clocks) do not
-fit beside them; they run by make (``make dc-zero``) and ``offset_mismatch`` stays on
-``signoff/pending``.
+With the clock that no longer stops, a whole-modulator clock takes about 447 Newton
+iterations at tt (``xtrtol=7``), about 1.4 s while eight runs share the cores. One
+continuous sine of 2632 clocks then takes about an hour. signoff starts the runs in the
+order of the rows, so three sines in CI would start first and set its length at an hour
+or more on 8 cores, and only if ``dc_transfer`` ran its points one at a time in each
+corner (``--jobs 1``), so that no more runs than cores shared the machine; this host's
+CPU time also varies by a factor of up to 2.7 with the load of other machines (the same
+150-clock run took 140 s and 373 s). That leaves no margin in the 75-minute budget, so CI
+runs ``dc_transfer`` (five points side by side at each corner) beside the block benches,
+the logic bench, the start-ups and the short whole-modulator runs (overload and recovery
+from reset). The sines and the mismatch runs of ``dc_zero`` run from ``bench/long.toml`` by
+make (``make sine``, ``make dc-zero``), and their rows stay on ``signoff/pending`` with the
+figures of those runs.
 
 Sign-off run
 ------------
