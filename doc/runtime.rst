@@ -361,10 +361,48 @@ from reset). The sines and the mismatch runs of ``dc_zero`` run from ``bench/lon
 make (``make sine``, ``make dc-zero``), and their rows stay on ``signoff/pending`` with the
 figures of those runs.
 
+Noise floor of the settings
+---------------------------
+
+The tt sine at the sign-off settings with the clock of flat points every 0.5 ns read
+82.9 dB of SQNDR (SFDR 81.5 dBc, HD3 -83.5 dBc), and the same sine at ``reltol=1e-4``
+(``bench/precise.toml``, ``make sine-precise``, the same clock) read 91.4 dB (SFDR
+87.6 dBc, HD3 -92.3 dBc). So the step error of ``reltol=1e-3`` does set the noise floor of
+the transient, about 8.5 dB above that of ``reltol=1e-4``; both lie well above the 74 dB of
+the specification, and the sign-off figure errs low. The ``reltol=1e-4`` run took 2 hours
+52 minutes for 2632 clocks (3.9 s a clock) while up to twenty other runs shared the cores.
+The sines with the present clock (flat points every 0.25 ns) had not finished when this
+was written.
+
+Soak
+----
+
+With the present clock and ``xtrtol=7`` these whole-modulator runs finished with no stop:
+
+- the CI set of commit d6f2a78 at every corner: the fifteen ``dc_transfer`` points (493
+  clocks each), overload (332), reset_recovery (160) and the clocked start-up (61), about
+  3,000 clocks at tt and 9,200 in all;
+- the 150-clock sine at tt and at slow_cold, and the slow_cold zero point alone (493);
+- with the earlier cut of the clock (flat points every 0.5 ns), the continuous tt sine
+  (2632 clocks), its ``reltol=1e-4`` copy (2632) and two slow_cold DC points (512 and 493).
+
+That is about 3,200 clocks at tt with the present clock and 8,400 with both cuts, against
+the soak of 6,000 clocks at tt with the present clock that C5 asks for, so ``stops`` stays
+on ``signoff/pending``.
+
 Sign-off run
 ------------
 
-The CI time of this rig and its settings is not recorded yet.
+``.ci/run`` on a fresh clone of commit d6f2a78 with an empty HOME took 49 minutes 5
+seconds (2945 s, 2838 s of it for the rows and 50 s for the two planted faults), while the
+three make sines of the Results ran beside it on the machine's 8 cores for all of it and
+the ``reltol=1e-4`` sine for most of it. Its fifteen ``dc_transfer`` points set the length.
+It failed on one check: at slow_cold the zero-input point kept D2 at zero through the
+response pulse of half full scale after its record, which the check against a logic that
+failed to load takes for a dead run. D1 alone can carry a code of 0.8, so D2 need not move;
+the pulse is now three quarters of full scale (code 1.2), and that point then moved D2
+(``signoff sim signoff/smash.toml dc_transfer --corner slow_cold`` with that point alone).
+No run of it stopped. The runs after it change only that pulse and the documents.
 
 ``.ci/run`` on a fresh clone of commit 119aeda (the PULSE rig, no sine, ``dc_transfer``
 side by side) took 32 minutes 24 seconds.

@@ -11,10 +11,12 @@ FULL_SCALE_V = 0.5  # differential input at full scale
 
 # RESPONSE CHECK
 # At zero input the codes can stay at zero through the whole record, as they do when
-# the logic fails to load. A pulse of half full scale after the record must move them,
-# and leaves the weighted mean alone. 12.5 uA into 10 kOhm is 0.125 V on each leg.
+# the logic fails to load. A pulse of three quarters of full scale after the record must
+# move them, and leaves the weighted mean alone. Its code of 1.2 is more than D1 alone
+# can carry, so D2 must move too; at half full scale D2 stayed at zero through the pulse
+# at slow_cold. 18.75 uA into 10 kOhm is 0.1875 V on each leg.
 CHECK_CYCLES = 12
-CHECK_CURRENT = 12.5e-6
+CHECK_CURRENT = 18.75e-6
 
 
 def check_pulse(start):

@@ -195,8 +195,9 @@ def test_check_pulse_follows_the_record():
     assert words[:3] == ["Icheck", "inn", "inp"]
     assert float(words[6]) == pytest.approx(RECORD * runs.TS)
     assert float(words[9]) == pytest.approx(dc_transfer.CHECK_CYCLES * runs.TS)
-    # Half of full scale through the 10 kOhm source of each leg.
-    assert 2 * float(words[5]) * 10e3 == pytest.approx(0.5 * dc_transfer.FULL_SCALE_V)
+    # Three quarters of full scale through the 10 kOhm source of each leg: a code of 1.2,
+    # more than D1 alone can carry.
+    assert 2 * float(words[5]) * 10e3 == pytest.approx(0.75 * dc_transfer.FULL_SCALE_V)
 
 
 # RUN DECKS OF THE COMMAND BENCHES

@@ -27,8 +27,12 @@ is checked against the RTL in the logic bench.
 
 Every figure is from the schematic (no layout is drawn yet, and the model is not built)
 and names the run that made it. "CI" means a bench of `signoff/smash.toml` in `signoff run`
-at the commit that carries this table. "make" means a bench of `bench/long.toml`, run once
-by its make target at that commit. Noise is an estimate from .noise, because ngspice devices
+on a fresh clone of commit d6f2a78; since then only the response pulse of `dc_transfer` and the
+documents have changed, and the zero-input point at slow_cold, which that run voided on its
+response check, was rerun alone with the present pulse. "make" means a bench of
+`bench/long.toml`, run once by its make target with the present circuit and settings; the
+sine at tt ran with the bench clock of flat points every 0.5 ns, the cut before the present
+one, and the sines with the present clock had not finished when this table was written. Noise is an estimate from .noise, because ngspice devices
 are silent in transient.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
@@ -47,20 +51,25 @@ are silent in transient.
 | dem against its reference model, RTL and gates | 0 failures | | | 0 | Icarus, CI `logic` |
 | unknown outputs after reset | 0 | | | 0 | Icarus, CI `logic` |
 | co-simulation ports out of the module's order | 0 | | | 0 | CI `logic` |
-| clocks to recover after 100 clocks at 1.2 times full scale | 1 | 0 (no overload reached) | 9 | ≤ 20 (own row) | schematic, CI `overload` |
-| clocks to track after full scale applied through reset | no figure (settled means spread 0.109) | 8 | no figure (U1, U2 out of range) | ≤ 20 (own row) | schematic, CI `reset_recovery` |
-| in-band SQNDR of D1+D2, -3 dBFS | stops at clock 1013 (1046 and 1177 at 45° and 90°) | not run | not run | ≥ 74 dB | schematic, make `sine` |
-| offset at zero input | 0.00% of full scale | stops at clock 32 | 0.00% of full scale | ±0.5% | schematic, CI `dc_transfer` |
-| nonlinearity at ±0.25 of full scale | 0.0054% of full scale | stops at clock 32 | 0.0027% of full scale | ≤ 0.3% | schematic, CI `dc_transfer` |
-| gain error | 0.59% | stops at clock 32 | 10.8% | | schematic, CI `dc_transfer` |
+| clocks to recover after 100 clocks at 1.2 times full scale | 0 | 0 (no overload reached) | 9 | ≤ 20 (own row) | schematic, CI `overload` |
+| clocks to track after full scale applied through reset | 10 | 8 | no figure (settled means spread 0.109) | ≤ 20 (own row) | schematic, CI `reset_recovery` |
+| in-band SQNDR of D1+D2, -3 dBFS | 82.9 dB (clock with flat points every 0.5 ns) | not finished | not finished | ≥ 74 dB | schematic, make `sine` |
+| in-band SQNDR of D1 alone, same runs | 29.4 dB |  |  | | schematic, make `sine` |
+| in-band SQNDR of D1+D2 at tt, `reltol=1e-4` | 91.4 dB | | | | schematic, make `sine-precise` (clock with flat points every 0.5 ns) |
+| offset at zero input | 0.00% of full scale | 0.00% of full scale (zero point rerun alone) | 0.00% of full scale | ±0.5% | schematic, CI `dc_transfer` |
+| nonlinearity at ±0.25 of full scale | 0.0070% of full scale | 0.0016% of full scale | 0.0043% of full scale | ≤ 0.3% | schematic, CI `dc_transfer` |
+| gain error | 0.59% | -6.0% | 10.8% | | schematic, CI `dc_transfer` |
 | offset over 12 mismatch samples | not run | | | ±1.5% | make `dc-zero` |
-| power, running | not measured | | | ≤ 300 uW | from the sine run |
+| power, running | 198 uW (same run) | | | ≤ 300 uW | schematic, make `sine` |
 
-A whole-modulator clock costs 385 Newton iterations at tt, about 1.7 to 1.9 s on one core,
-and the transients still stop now and then with "timestep too small" while the comparators
-decide (`doc/runtime.rst`), so the sine and the mismatch runs of dc_zero run by make. Their rows, and the DC rows
-that stop at slow_cold, stand on `signoff/pending` with their reasons. Block figures that no row judges, such as the op-amp
-gain and the quantizer thresholds, are in `doc/notes/`.
+A whole-modulator clock costs 447 Newton iterations at tt, about 1.4 s on one core while
+eight runs share the machine, so one continuous sine of 2632 clocks takes about an hour
+(`doc/runtime.rst`). The three sines and the mismatch runs of dc_zero therefore run by make,
+and their rows stand on `signoff/pending` with the figures above. The "timestep too small"
+stops of the earlier runs came from the bench clock (a PULSE source that lost breakpoints)
+and from long steps through the comparators' decisions; the rig's clock now has neither
+(`doc/runtime.rst`). Block figures that no row judges, such as the op-amp gain and the
+quantizer thresholds, are in `doc/notes/`.
 
 ## Ports
 
@@ -83,7 +92,7 @@ logic into `build/dem/dem.vvp`.
 
 | command | what it does |
 | --- | --- |
-| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. At about 1.9 s a clock it needs about 85 minutes, and its last runs stopped after about 1000 clocks (see Results) |
+| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. It takes about an hour (57 minutes at tt while seven other runs shared the cores); `CORNER=slow_cold` or `fast_hot` runs another corner |
 | `make test` | pytest of the measurement code, then `signoff run signoff/smash.toml` |
 
 `make dc-transfer`, `make dc-zero`, `make overload`, `make reset-recovery` and
@@ -101,5 +110,6 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 ## Documents
 
 - `doc/design_review.rst`: the review findings and the run that covers each.
-- `doc/runtime.rst`: the simulation cost of the whole modulator.
+- `doc/runtime.rst`: the simulation cost of the whole modulator, and the causes of the stops.
+- `scripts/pulse_breakpoints.py`: the breakpoint arithmetic of ngspice's PULSE and PWL sources for the bench clock.
 - `doc/notes/`: block notes with each design failure, its cause and fix.

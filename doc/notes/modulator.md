@@ -225,4 +225,11 @@ small" (see the design failures).
   `xtrtol=50` and with `xtrtol=7`. With `xtrtol=50` the fast_hot sine still stopped at
   937.62 us (clock 1920), within about a nanosecond of a rising edge, so the sign-off
   settings keep `xtrtol=7`, under which no run with this clock has stopped (doc/runtime.rst).
+- The sign-off run of d6f2a78 voided the zero-input `dc_transfer` point at slow_cold: D2
+  stayed at zero through the response pulse of half full scale after the record, and the
+  check against a logic that failed to load takes codes that never move for a dead run.
+  Cause: at zero input both loops idle inside their quantizer thresholds, and during the
+  pulse D1 alone can carry its code of 0.8, so D2 need not move. Fix: the pulse is three
+  quarters of full scale, a code of 1.2 that D1 alone cannot carry, in `dc_transfer` and
+  `dc_zero`; the point then moved D2 (that point alone, slow_cold).
 
