@@ -4,7 +4,6 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 CONFIG := signoff/smash.toml
-LONG := bench/long.toml
 CORNER ?= tt
 COSIM := build/dem/dem.vvp
 
@@ -30,20 +29,20 @@ logic: $(VENV)/ready
 
 # MAIN JOB
 sine: $(VENV)/ready $(COSIM)
-	signoff sim $(LONG) sine --corner $(CORNER) --out build/sine
+	signoff sim $(CONFIG) sine --corner $(CORNER) --out build/sine
 	mkdir -p doc/plots
 	python -m smashadc.sine build/sine/spec/sine/$(CORNER)/codes.txt --corner $(CORNER) \
 	  --plot doc/plots/spectrum_$(CORNER).png
 
 # WHOLE-MODULATOR BENCHES, ONE AT A TIME
 sine-precise: $(VENV)/ready $(COSIM)
-	signoff sim bench/precise.toml sine --corner tt --out build/sine_precise
+	signoff sim bench/precise.toml sine --corner $(CORNER) --out build/sine_precise_$(CORNER)
 
 dc-transfer: $(VENV)/ready $(COSIM)
 	signoff sim $(CONFIG) dc_transfer --corner $(CORNER) --out build/dc_transfer
 
 dc-zero: $(VENV)/ready $(COSIM)
-	signoff sim $(LONG) dc_zero --samples 12 --out build/dc_zero
+	signoff sim $(CONFIG) dc_zero --samples 12 --out build/dc_zero
 
 overload: $(VENV)/ready $(COSIM)
 	signoff sim $(CONFIG) overload --corner $(CORNER) --out build/overload

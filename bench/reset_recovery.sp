@@ -15,8 +15,11 @@ Rsourcen inn_source inn 10k
 
 * TRACKING
 * The codes track the input from clock n after the release of rst_n when every
-* 16-clock running mean of D1+D2 from n on lies within 0.1 of the mean of the last
-* 64 clocks, and U1 and U2 stay within 0.6 V and 0.45 V from n on.
+* 16-clock running mean of D1+D2 from n on lies within the tolerance of the mean of
+* the last 64 clocks, and U1 and U2 stay within 0.6 V and 0.45 V from n on. The
+* tolerance is the largest distance from that mean of a running mean starting in
+* those 64 clocks, and no less than 0.1. A distance beyond 3 codes in 16 clocks means
+* the codes never settled, and gives no figure.
 
 .save v(d1_hi) v(d1_lo) v(d2_hi) v(d2_lo) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
 .tran {ts} {(cycles+1)*ts} 0 20n uic

@@ -8,17 +8,12 @@ XMNfa pa ibias vss vss sg13_lv_nmos w=31.8u l=120u as=10.81p ad=10.81p ps=64.28u
 XCref ibias vss cap_cmim w=20u l=20u $ 0.6 pF against pin noise
 
 * DAC LINES
-* Each line diode is four copies of its element, so the ratio holds over corners, R6.
-XMPdp1 vbp_dac vbp_dac vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ size of a PMOS element
-XMPdp2 vbp_dac vbp_dac vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMPdp3 vbp_dac vbp_dac vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMPdp4 vbp_dac vbp_dac vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Each line diode is four fingers of its element's size, so the ratio holds over corners, R6.
+* A multi-finger device has the mismatch of the averaged elements and is one device to evaluate.
+XMPdp vbp_dac vbp_dac vdd vdd sg13_lv_pmos w=40u l=40u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u  $ four fingers of a PMOS element
 XMPa pa pa vdd vdd sg13_lv_pmos w=54.2u l=40u as=18.43p ad=18.43p ps=109.1u pd=109.1u  $ 6.25 uA diode for the NMOS line and the outputs
 XMPn vbn_dac pa vdd vdd sg13_lv_pmos w=54.2u l=40u as=18.43p ad=18.43p ps=109.1u pd=109.1u  $ 6.25 uA into the NMOS line
-XMNdn1 vbn_dac vbn_dac vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ size of an NMOS element
-XMNdn2 vbn_dac vbn_dac vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNdn3 vbn_dac vbn_dac vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNdn4 vbn_dac vbn_dac vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNdn vbn_dac vbn_dac vss vss sg13_lv_nmos w=16u l=40u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u  $ four fingers of an NMOS element
 XCvbn vbn_dac vss cap_cmim w=40u l=40u $ 2.4 pF against DAC kickback
 XCvbp vdd vbp_dac cap_cmim w=40u l=40u $ 2.4 pF against DAC kickback
 cwvbn vbn_dac vss 20f

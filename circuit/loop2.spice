@@ -1,5 +1,5 @@
 .include ota2.spice
-.include dac_cell.spice
+.include dac_cell2.spice
 
 .subckt loop2 vdd vss u1p u1n u2p u2n e_hi e_lo c_hi c_lo vcm bias clear clear_n
 
@@ -39,26 +39,20 @@ XSnn sumb clear u2p vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XSpn sumb clear_n u2p vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FEEDBACK DACS
-XDACe vdd vss e_hi e_lo suma sumb vcm vbp2 vbn2 dac_cell
-XDAC2 vdd vss c_hi c_lo suma sumb vcm vbp2 vbn2 dac_cell
+XDACe vdd vss e_hi e_lo suma sumb vcm vbp2 vbn2 dac_cell2
+XDAC2 vdd vss c_hi c_lo suma sumb vcm vbp2 vbn2 dac_cell2
 
 * DAC BIAS LINES
-* The NMOS diodes are the DAC element itself, five at 0.25 uA each from one 1.25 uA unit. The PMOS
-* line is copied by two NMOS elements, which sit at about the drain voltage of the cells, so
+* The NMOS diode is five fingers of the DAC element, 0.25 uA each from one 1.25 uA unit. The PMOS
+* line is copied by two NMOS element fingers, which sit at about the drain voltage of the cells, so
 * the PMOS and NMOS elements carry the same current.
 XMDR xdr bias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1.25 uA, unit of the ota2 reference
 XMDRC pu vcm xdr vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ same cascode as the ota2 reference, equal drain voltages
 XMPU pu pu vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ PMOS unit of ota2
 XMPU2 nref pu vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1.25 uA into the NMOS diodes
-XMND1 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
-XMND2 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
-XMND3 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
-XMND4 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
-XMND5 nref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element at 0.25 uA
-XMNM1 pref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element, copies into the PMOS diodes
-XMNM2 pref nref vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ DAC NMOS element, copies into the PMOS diodes
-XMPD1 pref pref vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ DAC PMOS element at the element current
-XMPD2 pref pref vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ DAC PMOS element at the element current
+XMND nref nref vss vss sg13_lv_nmos w=20u l=40u ng=5 as=6.8p ad=6.8p ps=43.4u pd=43.4u  $ five NMOS element fingers at 0.25 uA each
+XMNM pref nref vss vss sg13_lv_nmos w=8u l=40u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u  $ two NMOS element fingers, copy into the PMOS diode
+XMPD pref pref vdd vdd sg13_lv_pmos w=20u l=40u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u  $ two PMOS element fingers at the element current
 XRbp pref vbp2 vss rppd w=0.5u l=20u  $ 10k, keeps switching kicks on the line off the diodes
 XRbn nref vbn2 vss rppd w=0.5u l=20u  $ 10k
 XCbp vbp2 vdd cap_cmim w=25.8u l=25.8u  $ 1 pF

@@ -45,8 +45,7 @@ XRSp outp sense vss rppd w=0.5u l=1946u  $ 1 Mohm, gain against resistor size
 XRSn outn sense vss rppd w=0.5u l=1946u  $ 1 Mohm
 XCSp outp sense cap_cmim w=9.95u l=9.95u  $ 150 fF, sense pole out of the CM loop
 XCSn outn sense cap_cmim w=9.95u l=9.95u  $ 150 fF
-XMCT1 cmt bias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 2.5 uA tail, two units
-XMCT2 cmt bias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ second unit
+XMCT cmt bias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u  $ 2.5 uA tail, two unit fingers
 XMCS cmx sense cmt vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ weak inversion, gm about 20 uS
 XMCR cmfb vcm cmt vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matched to XMCS
 XMPX cmx cmx vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ balances the sense drains

@@ -14,8 +14,7 @@ xlo vdd vss clk inn inp rtop rbot lo comparator
 * LADDER CURRENT
 * The ladder runs at half of iref through twice the resistance, which keeps
 * Vth = iref * 50 kOhm at half the current.
-XMdiode1 iref iref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 1 uA unit at Q1, 0.16 V overdrive
-XMdiode2 iref iref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ second unit, iref splits over two
+XMdiode iref iref vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u  $ two 1 uA unit fingers at Q1, 0.16 V overdrive
 XMsink rbot iref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one unit, half of iref out of the ladder
 XMcopy pgate iref vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ one unit, feeds the PMOS diode
 XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ same current as the sink, 0.22 V overdrive

@@ -7,10 +7,11 @@ from smashadc import recovery, runs
 
 CASES = Path(__file__).parent / "cases"
 PATTERN = [2, 1]  # mean 1.5, near full scale, and exact over every window
+LIMIT_CYCLE = [1, 1, 2, 2, 2, 2, 2, 2, 2]  # mean 16/9, near full scale at fast_hot
 
 
-def settled(length=recovery.RECORD, sign=1):
-    return sign * np.resize(PATTERN, length).astype(float)
+def settled(length=recovery.RECORD, sign=1, pattern=PATTERN):
+    return sign * np.resize(pattern, length).astype(float)
 
 
 def quiet(length=recovery.RECORD):
@@ -41,6 +42,26 @@ def test_railed_start_counts_until_the_windows_agree(sign):
     assert recovery.recovery(total, *quiet())[0] == 6
 
 
+def test_limit_cycle_sets_the_tolerance():
+    # The last 64 clocks hold 113 codes. Windows hold 28, 29 or 30, and those of 30 are
+    # 7/64 off, beyond 0.1.
+    cycles, reference, spread = recovery.recovery(settled(pattern=LIMIT_CYCLE), *quiet())
+    assert cycles == 0
+    assert reference == pytest.approx(113 / 64)
+    assert spread == pytest.approx(7 / 64)
+
+
+def test_railed_start_on_a_limit_cycle():
+    # Codes held at 2 for 18 clocks turn the 1s at clocks 0, 1, 9 and 10 into 2s.
+    # Windows from clock 3 or earlier hold 31 or 32 codes, one or two more than the
+    # worst settled window, and from clock 4 on they hold 30 at most.
+    total = settled(pattern=LIMIT_CYCLE)
+    total[:18] = 2
+    cycles, _, spread = recovery.recovery(total, *quiet())
+    assert cycles == 4
+    assert spread == pytest.approx(7 / 64)
+
+
 def test_integrator_out_of_range_holds_off_tracking():
     total, (u1, u2) = settled(), quiet()
     u1[:8] = -0.7
@@ -60,7 +81,7 @@ def test_wandering_settled_codes_are_none():
     total[-40:-20] = 1.0
     cycles, _, spread = recovery.recovery(total, *quiet())
     assert cycles is None
-    assert spread > recovery.TOLERANCE
+    assert spread > recovery.SPREAD_LIMIT
 
 
 def test_short_or_ragged_records_fail():
@@ -107,6 +128,27 @@ def test_post_prints_the_recovery(bench, capsys):
     out = capsys.readouterr().out
     assert "recover_cycles = 7\n" in out
     assert "u1_reset_peak_v = 1.0000" in out
+
+
+def test_post_prints_the_recovery_at_a_limit_cycle(bench, capsys):
+    total, (u1, u2) = settled(pattern=LIMIT_CYCLE), quiet()
+    total[:18] = 2
+    u2[:21] = 0.6
+    write_run(bench, total, u1, u2)
+    assert recovery.main() == 0
+    out = capsys.readouterr().out
+    assert "settled_spread = 0.1094\n" in out
+    assert "recover_cycles = 21\n" in out
+
+
+def test_post_prints_no_recovery_for_wandering_codes(bench, capsys):
+    total = settled()
+    total[-40:-20] = 1.0
+    write_run(bench, total, *quiet())
+    assert recovery.main() == 0
+    out = capsys.readouterr().out
+    assert "settled_spread = " in out
+    assert "recover_cycles" not in out
 
 
 def test_post_fails_on_a_cosimulation_warning(bench):

@@ -2,7 +2,9 @@
 
 ## Design
 
-Loop 2 takes U1 from the first integrator through a passive RC delay and Re into the summing nodes of ota2, with C2 and Rz2 in series as feedback. DACe (driven by e = D1) and DAC2 (driven by c = D2) are two dac_cells on the same summing nodes. The DAC bias lines are made inside loop2 from one 1.25 uA unit of the ota2 reference, through five diodes of the DAC NMOS element and two of the PMOS element.
+Loop 2 takes U1 from the first integrator through a passive RC delay and Re into the summing nodes of ota2, with C2 and Rz2 in series as feedback. DACe (driven by e = D1) and DAC2 (driven by c = D2) are two dac_cell2 cells on the same summing nodes. The DAC bias lines are made inside loop2 from one 1.25 uA unit of the ota2 reference, through a diode of five DAC NMOS element fingers and one of two PMOS element fingers.
+
+dac_cell2 has the elements and switches of the loop-1 dac_cell, but drives them through two inverter levels with no edge balancing (22 MOS against 26). An edge or charge error of these cells enters loop 2 and reaches the output shaped by loop 1, so the balanced network that R7 asks of cells A and B is not needed here, and every device removed saves time in each simulated clock. The first-level inverters drive the PMOS switches directly.
 
 The unit current I2 is 0.275 uA. The bias lines are set for 0.25 uA per element, and the cells deliver about 10% more at typical because their elements sit at the summing-node voltage while the diodes sit at their own gate voltage. The passive values are sized for the current the cells deliver:
 

@@ -233,3 +233,13 @@ small" (see the design failures).
   quarters of full scale, a code of 1.2 that D1 alone cannot carry, in `dc_transfer` and
   `dc_zero`; the point then moved D2 (that point alone, slow_cold).
 
+- reset_recovery could never give a figure at fast_hot (clean sign-off run of d6f2a78).
+  Full scale is 1.77 of the 2 DAC units there, and the loops settle into a limit cycle of
+  period nine whose 16-clock running means stray 0.109 from the settled mean, above the
+  fixed tolerance of 0.1. Fix: the tolerance is the spread of the running means that start
+  in the settled stretch, with 0.1 as its floor, and a spread above 3 codes in a window
+  still counts as never settled (`tests/test_recovery.py` has the limit cycle as a
+  known-answer case). fast_hot then read 21 clocks against 20 (reset_recovery, fast_hot,
+  two runs with the same codes): U2 rails at 1.14 V after the release and is back within
+  0.45 V only at clock 21, while the codes alone track from clock 8. This is the less
+  damped loop 2 of fast_hot, left to the corners work; the row stays on `signoff/pending`.
