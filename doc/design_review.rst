@@ -77,8 +77,8 @@ built, and the item is on ``signoff/pending``.
      - Offset takes dc_transfer's zero point, power comes from the typical sine run and the
        mismatch run has 12 samples.
      - The cost of a whole-modulator clock and its profile are in ``doc/runtime.rst``. At
-       about 1.4 s a clock against the plan's 0.4 s the sines and the 12 mismatch runs do
-       not fit CI, and the finding stays open (see C3).
+       about 1.5 s a clock against the plan's 0.4 s the sign-off run with the sines and
+       the 12 mismatch runs takes longer than its budget (see C3 and D2).
    * - S1
      - The quantizer ladder divided vdd, so at slow_cold the Q2 spacing fell against a fixed
        I2 while Rz2 and C2 rose, and loop 2 approached a pole at -1.
@@ -101,22 +101,22 @@ built, and the item is on ``signoff/pending``.
      - high
      - One continuous transient per corner, 2560 samples after settling. The segmented
        bench and its code were removed.
-     - ``sine`` of ``bench/long.toml`` (``make sine``) is one transient at each corner.
+     - ``sine`` of ``signoff/smash.toml`` is one transient at each corner, in the sign-off
+       run.
    * - C2
      - An unknown band at the clock bridge clocks dem twice when a timepoint falls inside
        it, which undoes the mismatch shaping.
      - medium
      - Every adc_bridge input of the co-simulated dem reads at one threshold, vdd/2.
-     - ``sine`` of ``bench/long.toml`` saves the four cell codes and rebuilds the running
-       sum of (B - A) from them (own row ``dem_sum``, within +-2), tested in
+     - ``sine`` saves the four cell codes and rebuilds the running sum of (B - A) from them
+       (own row ``dem_sum``, within +-2, at every corner in the sign-off run), tested in
        ``tests/test_sine.py``.
    * - C3
      - The CI set at 2 s a clock needs about 110 of CI's 120 minutes.
      - high
      - Bring the cost of a clock to 1 s or less from its measured profile. Not reached
-       with the sign-off settings: the clock costs about 1.4 s while eight runs share the
-       cores, so the three sines would take an hour of CI. They and the mismatch runs of
-       ``dc_zero`` are make targets, and their rows are pending with the make figures.
+       with the sign-off settings, which are the only ones with no stop: the clock costs
+       1.4 s to 1.5 s while eight runs share the cores (see D2).
      - ``doc/runtime.rst``: the cost per clock, its profile and the time of a clean CI run.
    * - C4
      - If the co-simulation fails to load, every code stays at zero and the DC rows read a
@@ -137,3 +137,48 @@ built, and the item is on ``signoff/pending``.
        that repeats from its low phase, with flat points that restart the step while the
        comparators decide.
      - The soak and the sign-off run of ``doc/runtime.rst``, ``tests/test_clock.py``.
+   * - D1
+     - CI judged no sine and no mismatch run, so a change that stops the modulator
+       converting at a corner would pass.
+     - high
+     - The sines (one continuous record a corner) and ``dc_zero`` (12 seeds) run in the
+       sign-off run.
+     - ``function_typical``, ``function``, ``power`` and ``offset_mismatch`` in the
+       sign-off run of ``doc/runtime.rst``.
+   * - D2
+     - The cost of a clock puts the sign-off run with the sines near 86 minutes against
+       75.
+     - high
+     - Loop 2's DACs take ``dac_cell2`` without the edge-balancing gate level, and the
+       parallel bias diodes become multi-finger devices (5% of a clock). ``dc_transfer``
+       runs its points one at a time, so no more runs than cores share the machine.
+       Looser settings were measured and not taken, because each has stopped a run.
+     - ``doc/runtime.rst`` (cost per clock alone and under load, the time of the sign-off
+       run). ``cost`` stays on ``signoff/pending`` while the run exceeds 75 minutes.
+   * - D3
+     - reset_recovery could never judge fast_hot, because the settled record's own
+       16-clock means spread 0.109 against a tolerance of 0.1.
+     - medium
+     - The tolerance is the spread of the settled running means, with 0.1 as the floor.
+     - ``tests/test_recovery.py`` (the fast_hot limit cycle as a known-answer case),
+       ``reset_recovery`` at every corner. fast_hot reads 21 clocks against 20, set by
+       U2, and the row is pending.
+   * - D4
+     - A co-simulation time reversal voids a run at random, and CI holds about 40
+       whole-modulator runs.
+     - medium
+     - COSIM_FIX_PLACEHOLDER
+     - The sign-off run, with no void (``doc/runtime.rst``).
+   * - D5
+     - Loop 2 is less damped at fast_hot: excess noise from 400 kHz to 600 kHz and U2
+       peaking at 0.50 V.
+     - medium
+     - Left to the corners work, with loop 2's poles from the measured coefficients at
+       each corner.
+     - Not yet. ``sine`` prints U2's peak (stretch row ``u2_swing``) at every corner, and
+       reset_recovery's miss at fast_hot comes from the same loop.
+   * - D6
+     - The slow_cold SQNDR (79.25 dB, HD3 at -79.4 dBc) may be the simulator's step error.
+     - medium
+     - Run the slow_cold sine at ``reltol=1e-4`` and find the source if the circuit's own.
+     - ``make sine-precise CORNER=slow_cold`` (``doc/runtime.rst``).

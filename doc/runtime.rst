@@ -7,8 +7,103 @@ circuit (620 MOS of standard cells) cost about 15 s a clock and stopped at flip-
 edges, so it left the modulator's runs. Its gate netlist is still checked against the RTL
 in the ``logic`` bench.
 
-Cost of a clock
----------------
+The sign-off run
+----------------
+
+The sign-off run holds every whole-modulator row: the three sines, ``dc_transfer`` at the
+three corners, the twelve mismatch runs of ``dc_zero``, overload, recovery from reset and
+the clocked start-up. That is about 22,800 whole-modulator clocks. signoff starts one run a
+core in the order of the rows, so the three sines (2632 clocks each) start first and
+``dc_transfer`` takes its five points one after another (2465 clocks a corner), which
+keeps the machine at no more ngspice runs than cores. The length is then close to the
+whole CPU time over 8 cores, a little over the length of one sine.
+
+SIGNOFF_RUN_PLACEHOLDER
+
+Cost of the present circuit
+---------------------------
+
+The 150-clock sine at tt with the sign-off settings, run side by side with other
+150-clock runs so that each pair below shares the load of the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - iterations
+     - timepoints, accepted and rejected
+     - analysis time, s
+   * - circuit of f4f59ff (314 MOS)
+     - 67,022
+     - 19,176 and 1,835
+     - 361.9
+   * - bias diodes as multi-finger devices (298 MOS)
+     - 66,970
+     - 19,185 and 1,832
+     - 347.7
+   * - loop-2 DACs as dac_cell2 (306 MOS)
+     - 67,307
+     - 19,227 and 1,873
+     - 353.9
+   * - both, the present circuit (290 MOS)
+     - 67,326
+     - 19,230 and 1,876
+     - 343.0
+
+The two trims save about 5% of the time of a clock and leave the count of iterations as
+it was. With eight such runs on the 8 cores (three at tt, two at slow_cold, two at
+fast_hot, and the ``reltol=1e-4`` sine) the present circuit took 211 s to 228 s at tt, 1.41
+s to 1.52 s a clock; slow_cold took 64,250 and 65,158 iterations and fast_hot 69,389 and
+68,363. On this host the seconds of the same run moved by half within an hour (the first
+line took 300 s, 366 s and 284 s in three runs under loads of two to seven other runs),
+so the iterations are the figure to compare.
+
+These settings were tried on the present circuit and not taken. Each takes iterations
+away, but each loosens what the runs of ``doc/notes/modulator.md`` showed to stop or to
+err:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run, present circuit
+     - iterations
+     - against the sign-off settings
+   * - 40 ns step limit
+     - 64,604
+     - -4%
+   * - ``xtrtol=15``
+     - 59,762
+     - -11%
+   * - ``xtrtol=25`` (circuit of f4f59ff)
+     - 54,532
+     - -19%
+   * - flat points every 0.5 ns instead of 0.25 ns
+     - 62,561
+     - -7%
+   * - ``xtrtol=15``, 40 ns limit, flat points every 0.5 ns
+     - 52,103
+     - -22%
+   * - ``xtrtol=25``, 50 ns limit, flat points every 0.5 ns
+     - 45,818
+     - -32%
+
+The flat points every 0.5 ns stopped at slow_cold with ``xtrtol=20`` and 50, ``xtrtol=50``
+stopped a fast_hot sine with the present points, and a 50 ns step limit stopped a run of an
+earlier rig. The sign-off settings are the only ones with no stop in the soak below, so
+they stay.
+
+Where the timepoints fall, present rig
+--------------------------------------
+
+Over clocks 40 to 150 of the first run above, a clock holds 132 accepted timepoints: 54 in the 3 ns
+after the end of the rising edge (about 7 in each 0.25 ns between flat points, then 5 in
+each 0.5 ns), 38 from 1 ns before to 5 ns after the falling edge (12 in its first 0.25 ns),
+and about 40 in between, of which 24 are the 20 ns step limit. Each flat point of the clock
+cuts the next step to a tenth of the last and drops the integration order to one, which is
+where most of the timepoints of the rising edge come from.
+
+Earlier cost measurements
+-------------------------
 
 All figures are ngspice 45 through ``signoff sim``, one thread a run, on this machine
 while other runs shared its cores, and all come from the schematic. The run is 150 clocks

@@ -15,9 +15,10 @@ FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"unable to open|undefined parameter|could not find", re.I | re.M)
 
 # If d_cosim cannot load the logic or its port counts differ, ngspice only warns and
-# runs on with every code at zero, so each of these messages voids the run.
+# runs on with every code at zero, so each of these messages voids the run. So do a
+# logic left ahead of the analog time and an output that went out late or was lost.
 COSIM_WARNING = re.compile(r"co-simulat|d_cosim|icarus shim|cannot open shared library|unable to open|"
-                           r"in the past|behind vtime", re.I)
+                           r"in the past|behind vtime|time reversal|impossible delay|event queue overflow", re.I)
 
 INCLUDE = re.compile(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?', re.I)
 ROOT_PATH = re.compile(r"\$ROOT/([^\"'\s\]]+)")

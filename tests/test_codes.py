@@ -78,6 +78,16 @@ def test_cosimulation_warning_fails(tmp_path, name):
         runs.codes_after_reset(run_folder(tmp_path, "codes_moving.txt", name), 1.2)
 
 
+@pytest.mark.parametrize("line", [
+    "XSPICE time is behind vtime:", "WARNING: time reversal (1 -> 0) in Icarus Shim VPI!",
+    "output scheduled with impossible delay", "Event queue overflow"])
+def test_cosimulation_timing_message_fails(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "run_clean.log").read_text() + line + "\n")
+    with pytest.raises(runs.RunError, match="co-simulat"):
+        runs.check_log(log)
+
+
 def test_stopped_run_fails(tmp_path):
     with pytest.raises(runs.RunError, match="(?i)timestep too small"):
         runs.codes_after_reset(run_folder(tmp_path, "codes_moving.txt", "run_stopped.log"), 1.2)
