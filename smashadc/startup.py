@@ -78,11 +78,15 @@ def codes_per_clock(table, vdd):
             codes.tri_level(sampled["d2_hi"], sampled["d2_lo"], vdd))
 
 
-def decks(folder, clock_on=True):
-    """The operating-point and ramp decks, each run alone because the logic loads once a run."""
+def decks(folder, clock_on=True, shunt=False):
+    """The operating-point and ramp decks, each run alone because the logic loads once a run.
+
+    shunt puts 1 Tohm from every node to ground in the operating point only.
+    """
     names = " ".join(LEVELS)
     pairs = " ".join(node for pair in PAIRS.values() for node in pair)
     operating = runs.write_deck(folder / "op" / "run.sp", "SMASH modulator, operating point of the start-up rig", [BENCH], [
+        *([".option rshunt=1e12"] if shunt else []),
         ".control",
         f"save {names}",
         "op",
@@ -116,7 +120,16 @@ def main(argv=()):
     folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
     try:
         planned = decks(folder, clock_on)
-        runs.run_all(planned, planned)
+        try:
+            runs.run_all(planned, planned)
+        except runs.RunError:
+            # The operating point of the whole modulator fails to converge at some corners
+            # under both gmin methods and source stepping, and which corner moves with small
+            # changes of the circuit. A 1 Tohm shunt on every node lands it there and moves
+            # the levels by less than 0.1 mV. The ramp deck is the same, so a failed ramp
+            # fails again.
+            planned = decks(folder, clock_on, shunt=True)
+            runs.run_all(planned, planned)
         found = measure(folder, vdd)
         d1, d2 = codes_per_clock(codes.read_table(folder / "ramp" / "codes.txt"), vdd)
     except (runs.RunError, codes.CodeFileError) as error:

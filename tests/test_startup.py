@@ -107,7 +107,7 @@ def command(tmp_path, monkeypatch):
     for name, outputs in (("op", ("operating.txt",)), ("ramp", ("startup.txt", "codes.txt"))):
         (tmp_path / name).mkdir()
         planned[tmp_path / name / "run.sp"] = outputs
-    monkeypatch.setattr(startup, "decks", lambda folder, clock_on=True: planned)
+    monkeypatch.setattr(startup, "decks", lambda folder, clock_on=True, shunt=False: planned)
     monkeypatch.setattr(runs.subprocess, "Popen", StagedNgspice)
     return tmp_path
 
