@@ -167,7 +167,11 @@ built, and the item is on ``signoff/pending``.
      - A co-simulation time reversal voids a run at random, and CI holds about 40
        whole-modulator runs.
      - medium
-     - COSIM_FIX_PLACEHOLDER
+     - d_cosim backs ngspice up when the step holding a clock event ends more than its
+       delay after it, and a rejected retry leaves Icarus ahead. dem's 0.3 ns now sits
+       0.01 ns in the input bridge and 0.24 ns in d_cosim, so the step after the bench
+       clock's falling edge stays inside the delay at every corner. ``tests/test_codes.py``
+       voids a run on each such message.
      - The sign-off run, with no void (``doc/runtime.rst``).
    * - D5
      - Loop 2 is less damped at fast_hot: excess noise from 400 kHz to 600 kHz and U2
@@ -181,4 +185,7 @@ built, and the item is on ``signoff/pending``.
      - The slow_cold SQNDR (79.25 dB, HD3 at -79.4 dBc) may be the simulator's step error.
      - medium
      - Run the slow_cold sine at ``reltol=1e-4`` and find the source if the circuit's own.
-     - ``make sine-precise CORNER=slow_cold`` (``doc/runtime.rst``).
+       It read 75.7 dB with HD3 at -75.9 dBc, so the distortion is the circuit's and the
+       margin is about 1.7 dB. Finding its source is left to the corners work.
+     - ``make sine-precise CORNER=slow_cold`` on f4f59ff (``doc/runtime.rst``). Not yet
+       mended.

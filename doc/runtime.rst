@@ -18,7 +18,23 @@ core in the order of the rows, so the three sines (2632 clocks each) start first
 keeps the machine at no more ngspice runs than cores. The length is then close to the
 whole CPU time over 8 cores, a little over the length of one sine.
 
-SIGNOFF_RUN_PLACEHOLDER
+``.ci/run`` on a fresh clone of commit 3865e89 with an empty HOME took 83 minutes 18
+seconds (4998 s: 4912 s for the rows, 53 s for the two planted faults, the rest for the
+set-up and pytest), while the ``reltol=1e-4`` slow_cold sine ran beside it on a ninth
+process for its first 70 minutes. The three sines ran from the start until minutes 70 to 82
+and set the length; they used 65 to 72 CPU minutes each for 2632 clocks, 1.5 s to 1.6 s a
+clock. The
+five ``dc_transfer`` points of a corner took about 62 minutes one after another, the twelve
+``dc_zero`` runs about 12 minutes each on the two cores left beside the sines and
+``dc_transfer``, and overload, recovery from reset, the start-ups and the block benches
+filled the last minutes beside the sines. No transient stopped and none was voided by a
+co-simulation message. That run failed on the start-up bench at fast_hot, whose operating
+point did not converge (``doc/notes/modulator.md``). The bench now retries it with a
+shunt, and the start-up benches of the next commit, 545cd27, ran at every corner on their
+own.
+
+That is 8 minutes over the budget of 75 minutes, so ``cost`` stays on ``signoff/pending``.
+RUN2_PLACEHOLDER
 
 Cost of the present circuit
 ---------------------------
@@ -266,10 +282,12 @@ edges, while the steps grow back, and 19 are the 20 ns step limit between the ed
   falling edge where a code changes. Its 12 outputs have the same rise and fall times, so
   they share them. About 0.6 of the falling edges carry a ramp.
 - adc_bridge sets no breakpoint, because its events do not force an analog timepoint.
-- d_cosim backs the analysis up only if the step after an input event is longer than its
-  0.15 ns delay. At the falling edge the steps are 20 ps to 30 ps, so its output always
-  goes out directly, and no run with a pulse clock backed up. A clock without
-  breakpoints, which let steps span its edges, backed up 0.07 times a clock.
+- d_cosim backs the analysis up only if the step that holds an input event ends more than
+  its delay after the event. At the falling edge the steps are 20 ps to 30 ps, so its
+  output always goes out directly, and no run with a pulse clock backed up. A clock without
+  breakpoints, which let steps span its edges, backed up 0.07 times a clock. The delay is
+  now 0.24 ns, against 3 ps to 25 ps by which the steps of the present rig end past the
+  event in reset_recovery runs at the three corners (doc/notes/modulator.md).
 - All 16 rejected timepoints of a clock come from the truncation-error test, within
   1.25 ns after an edge. With ``itl4=30`` instead of 10 every counter stayed the same, so
   no step fails on the iteration limit.
@@ -293,9 +311,11 @@ Settings that were tried
 - ``maxord=3`` changed nothing, because ngspice raises the gear order only from 1 to 2.
 - A clock made of a smooth function with no breakpoints cut the timepoints to 66 a clock,
   but 3 ns steps jumped over its edges, and the run stopped at 22.3 us. It was not taken.
-- Bridge delays of 0.01 ns, 0.24 ns and a 0.1 ns ramp gave the same codes as the stated
-  0.1 ns, 0.15 ns and 0.1 ns over clocks 40 to 104 (U1 within 0.002 mV rms) at the same
-  cost. There are no backups to avoid, so the stated delays stay.
+- Bridge delays of 0.01 ns, 0.24 ns and a 0.1 ns ramp gave the same codes as 0.1 ns,
+  0.15 ns and 0.1 ns over clocks 40 to 104 (U1 within 0.002 mV rms) at the same cost, and
+  the same codes in every clock of reset_recovery at the three corners. They are the
+  present delays, because they keep a margin of ten times the steps at the clock event
+  against a backup of the co-simulation.
 
 Profile of the earlier rig
 --------------------------
@@ -439,23 +459,6 @@ edge, with U1 up to 0.77 V; with ``xtrtol=50`` and the 0.5 ns points the tt sine
 632.94 us, 0.9 ns after a rising edge. The sign-off settings therefore keep ``xtrtol=7``.
 
 
-Consequences for CI
--------------------
-
-With the clock that no longer stops, a whole-modulator clock takes about 447 Newton
-iterations at tt (``xtrtol=7``), about 1.4 s while eight runs share the cores. One
-continuous sine of 2632 clocks then takes about an hour. signoff starts the runs in the
-order of the rows, so three sines in CI would start first and set its length at an hour
-or more on 8 cores, and only if ``dc_transfer`` ran its points one at a time in each
-corner (``--jobs 1``), so that no more runs than cores shared the machine; this host's
-CPU time also varies by a factor of up to 2.7 with the load of other machines (the same
-150-clock run took 140 s and 373 s). That leaves no margin in the 75-minute budget, so CI
-runs ``dc_transfer`` (five points side by side at each corner) beside the block benches,
-the logic bench, the start-ups and the short whole-modulator runs (overload and recovery
-from reset). The sines and the mismatch runs of ``dc_zero`` run from ``bench/long.toml`` by
-make (``make sine``, ``make dc-zero``), and their rows stay on ``signoff/pending`` with the
-figures of those runs.
-
 Noise floor of the settings
 ---------------------------
 
@@ -469,24 +472,35 @@ the specification, and the sign-off figure errs low. The ``reltol=1e-4`` run too
 The sines with the present clock (flat points every 0.25 ns) had not finished when this
 was written.
 
+At slow_cold the same comparison goes the other way. The slow_cold sine of f4f59ff read
+79.25 dB under the sign-off settings (HD3 at -79.4 dBc) and 75.74 dB at ``reltol=1e-4``
+(``make sine-precise CORNER=slow_cold``, SFDR 75.9 dBc, HD3 at -75.9 dBc, HD2 at -90.2
+dBc, 181 uW, U1 up to 0.48 V; 168 minutes for 2632 clocks, paused for 20 minutes of it).
+The sign-off run of 3865e89 read 82.8 dB there (HD3 at -83.4 dBc). The third harmonic at
+slow_cold is therefore the circuit's, near -76 dBc, and the step error of ``reltol=1e-3``
+scatters it by several dB either way, so the sign-off figure at slow_cold overstates the
+margin to 74 dB, which is about 1.7 dB by the tighter run.
+
 Soak
 ----
 
-With the present clock and ``xtrtol=7`` these whole-modulator runs finished with no stop:
+With the present clock and ``xtrtol=7`` these whole-modulator runs finished with no stop
+and no co-simulation message:
 
-- the CI set of commit d6f2a78 at every corner: the fifteen ``dc_transfer`` points (493
-  clocks each), overload (332), reset_recovery (160) and the clocked start-up (61), about
-  3,000 clocks at tt and 9,200 in all;
-- the 150-clock sine at tt and at slow_cold, and the slow_cold zero point alone (493);
-- with the earlier cut of the clock (flat points every 0.5 ns), the continuous tt sine
-  (2632 clocks), its ``reltol=1e-4`` copy (2632) and two slow_cold DC points (512 and 493).
+- the sign-off run of 3865e89: three sines (2632 clocks each), fifteen ``dc_transfer``
+  points (493), twelve ``dc_zero`` runs (493), overload (332), reset_recovery (160) and the
+  clocked start-up (61) at every corner, about 11,000 clocks at tt and 22,800 in all;
+- the sign-off run of 125ea77 up to its 31st minute, when it was stopped for the next
+  commit, and seven 150-clock sines at the three corners with the present circuit;
+- the CI set of commit d6f2a78 at every corner (about 9,200 clocks), the continuous sines
+  of f4f59ff at slow_cold and fast_hot and its ``reltol=1e-4`` sine at slow_cold (2632
+  clocks each), and its twelve ``dc_zero`` runs.
 
-That is about 3,200 clocks at tt with the present clock and 8,400 with both cuts, against
-the soak of 6,000 clocks at tt with the present clock that C5 asks for, so ``stops`` stays
-on ``signoff/pending``.
+That is more than the soak of 6,000 clocks at tt that C5 asks for, so ``stops`` has left
+``signoff/pending``.
 
-Sign-off run
-------------
+Earlier sign-off runs
+---------------------
 
 ``.ci/run`` on a fresh clone of commit d6f2a78 with an empty HOME took 49 minutes 5
 seconds (2945 s, 2838 s of it for the rows and 50 s for the two planted faults), while the

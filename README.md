@@ -26,50 +26,54 @@ is checked against the RTL in the logic bench.
 ## Results
 
 Every figure is from the schematic (no layout is drawn yet, and the model is not built)
-and names the run that made it. "CI" means a bench of `signoff/smash.toml` in `signoff run`
-on a fresh clone of commit d6f2a78; since then only the response pulse of `dc_transfer` and the
-documents have changed, and the zero-input point at slow_cold, which that run voided on its
-response check, was rerun alone with the present pulse. "make" means a bench of
-`bench/long.toml`, run once by its make target with the present circuit and settings; the
-sine at tt ran with the bench clock of flat points every 0.5 ns, the cut before the present
-one, and the sines with the present clock had not finished when this table was written. Noise is an estimate from .noise, because ngspice devices
-are silent in transient.
+and names the run that made it. "CI" means a bench of `signoff/smash.toml` in the
+`signoff run` of `.ci/run` on a fresh clone of commit 3865e89 with an empty HOME. The commit
+after it changes only the start-up bench's operating point and the documents, and that
+bench was rerun at every corner with it (`signoff sim ... startup startup_clocked`). Noise
+is an estimate from .noise, because ngspice devices are silent in transient.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
+| in-band SQNDR of D1+D2, -3 dBFS, 2560 samples | 84.6 dB | 82.8 dB | 89.1 dB | ≥ 74 dB | schematic, CI `sine` |
+| in-band SQNDR of D1 alone, same runs | 33.5 dB | 27.1 dB | 26.1 dB | | schematic, CI `sine` |
+| SFDR, same runs | 84.6 dBc | 83.3 dBc | 90.2 dBc | | schematic, CI `sine` |
+| power, running | 197.8 uW | 180.9 uW | 212.5 uW | ≤ 300 uW at tt | schematic, CI `sine` |
+| peak of U1 and U2 in the sine | 0.52 V, 0.35 V | 0.47 V, 0.33 V | 0.60 V, 0.51 V | 0.6 V, 0.45 V (stretch) | schematic, CI `sine` |
+| running sum of B - A in dem | 2 | 2 | 2 | ≤ 2 (own row) | schematic, CI `sine` |
+| in-band SQNDR of D1+D2 at `reltol=1e-4` | 91.4 dB (clock of d6f2a78) | 75.7 dB (f4f59ff) | | | schematic, make `sine-precise` (see below) |
+| offset at zero input | 0.00% of full scale | 0.00% | 0.00% | ±0.5% | schematic, CI `dc_transfer` |
+| nonlinearity at ±0.25 of full scale | 0.0066% of full scale | 0.0031% | 0.0043% | ≤ 0.3% | schematic, CI `dc_transfer` |
+| gain error | 0.59% | -6.01% | 10.84% | | schematic, CI `dc_transfer` |
+| offset over 12 mismatch samples | -0.27% to +0.34% of full scale | | | ±1.5% | schematic, CI `dc_zero` |
 | first integrator, differential phase margin | 71.5° | 80.0° | 64.5° | ≥ 50° | schematic, CI `stb_loop1` |
 | first op-amp, common-mode phase margin | 68.0° | 72.8° | 63.6° | ≥ 50° | schematic, CI `stb_loop1` |
 | second integrator, differential phase margin | 95.4° | 97.3° | 94.9° | ≥ 50° | schematic, CI `stb_loop2` |
-| second OTA, common-mode phase margin | 83.0° | 85.6° | 80.5° | ≥ 50° | schematic, CI `stb_loop2` |
-| start-up from zero, clock held, bias and common-mode nodes within 5% | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us | schematic, CI `startup` |
-| nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | schematic, CI `startup` |
-| start-up from zero with the clock running | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | schematic, CI `startup_clocked` |
+| second OTA, common-mode phase margin | PM2CM | ≥ 50° | schematic, CI `stb_loop2` |
+| start-up from zero, clock held, bias and common-mode nodes within 5% | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us | schematic, `startup` at 545cd27 |
+| nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | schematic, `startup` at 545cd27 |
+| start-up from zero with the clock running | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | schematic, `startup_clocked` at 545cd27 |
 | input-referred noise, 1 Hz to 8 kHz, worst of codes +2 and 0 | 25.1 uVrms | 24.5 uVrms | 25.8 uVrms | ≤ 40 uVrms | schematic, .noise estimate, CI `noise` |
 | share of the DAC bias lines in that noise | 14.1 uVrms | 14.7 uVrms | 13.0 uVrms | budget 9 uVrms | schematic, .noise estimate, CI `noise` |
-| cell A against cell B current, 3 sigma of 12 samples | -0.41% to +0.47% | | | ±1% | schematic, CI `dac_match` |
-| DAC turn-on against turn-off, from charge | 22 ps | 49 ps | 44 ps | ≤ 100 ps | schematic, CI `dac_match` |
+| cell A against cell B current, mean ± 3 sigma of 12 samples | -0.54% to +0.44% | | | ±1% | schematic, CI `dac_match` |
+| DAC turn-on against turn-off, from charge | 22 ps | 49 ps | 45 ps | ≤ 100 ps | schematic, CI `dac_match` |
 | dem against its reference model, RTL and gates | 0 failures | | | 0 | Icarus, CI `logic` |
 | unknown outputs after reset | 0 | | | 0 | Icarus, CI `logic` |
 | co-simulation ports out of the module's order | 0 | | | 0 | CI `logic` |
 | clocks to recover after 100 clocks at 1.2 times full scale | 0 | 0 (no overload reached) | 9 | ≤ 20 (own row) | schematic, CI `overload` |
-| clocks to track after full scale applied through reset | 10 | 8 | no figure (settled means spread 0.109) | ≤ 20 (own row) | schematic, CI `reset_recovery` |
-| in-band SQNDR of D1+D2, -3 dBFS | 82.9 dB (clock with flat points every 0.5 ns) | not finished | not finished | ≥ 74 dB | schematic, make `sine` |
-| in-band SQNDR of D1 alone, same runs | 29.4 dB |  |  | | schematic, make `sine` |
-| in-band SQNDR of D1+D2 at tt, `reltol=1e-4` | 91.4 dB | | | | schematic, make `sine-precise` (clock with flat points every 0.5 ns) |
-| offset at zero input | 0.00% of full scale | 0.00% of full scale (zero point rerun alone) | 0.00% of full scale | ±0.5% | schematic, CI `dc_transfer` |
-| nonlinearity at ±0.25 of full scale | 0.0070% of full scale | 0.0016% of full scale | 0.0043% of full scale | ≤ 0.3% | schematic, CI `dc_transfer` |
-| gain error | 0.59% | -6.0% | 10.8% | | schematic, CI `dc_transfer` |
-| offset over 12 mismatch samples | not run | | | ±1.5% | make `dc-zero` |
-| power, running | 198 uW (same run) | | | ≤ 300 uW | schematic, make `sine` |
+| clocks to track after full scale applied through reset | 10 | 8 | 21 | ≤ 20 (own row) | schematic, CI `reset_recovery` |
 
-A whole-modulator clock costs 447 Newton iterations at tt, about 1.4 s on one core while
-eight runs share the machine, so one continuous sine of 2632 clocks takes about an hour
-(`doc/runtime.rst`). The three sines and the mismatch runs of dc_zero therefore run by make,
-and their rows stand on `signoff/pending` with the figures above. The "timestep too small"
-stops of the earlier runs came from the bench clock (a PULSE source that lost breakpoints)
-and from long steps through the comparators' decisions; the rig's clock now has neither
-(`doc/runtime.rst`). Block figures that no row judges, such as the op-amp gain and the
-quantizer thresholds, are in `doc/notes/`.
+The slow_cold sine at `reltol=1e-4` ran on commit f4f59ff, before the trims of loop 2 and
+the co-simulation delays, and read 75.7 dB with HD3 at -75.9 dBc, against 79.25 dB under
+the sign-off settings on that commit and 82.8 dB in the CI run. The step error of the
+sign-off settings therefore hides distortion that the circuit has at slow_cold, and the
+margin to 74 dB there is about 1.7 dB, not 9 dB (`doc/runtime.rst`). The source of that
+HD3 is left to the corners work. reset_recovery misses at fast_hot by one clock, because U2
+rails after the release, and stands on `signoff/pending`.
+
+A whole-modulator clock costs about 449 Newton iterations at tt, 1.4 s to 1.5 s of CPU
+while eight runs share the machine, so the sign-off run with its three continuous sines
+takes about 80 minutes on 8 cores (`doc/runtime.rst`). Block figures that no row judges,
+such as the op-amp gain and the quantizer thresholds, are in `doc/notes/`.
 
 ## Ports
 
@@ -92,12 +96,12 @@ logic into `build/dem/dem.vvp`.
 
 | command | what it does |
 | --- | --- |
-| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. It takes about an hour (57 minutes at tt while seven other runs shared the cores); `CORNER=slow_cold` or `fast_hot` runs another corner |
+| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. It takes about 70 minutes (the tt sine of the CI run, beside seven other runs); `CORNER=slow_cold` or `fast_hot` runs another corner |
 | `make test` | pytest of the measurement code, then `signoff run signoff/smash.toml` |
 
 `make dc-transfer`, `make dc-zero`, `make overload`, `make reset-recovery` and
-`make sine-precise` (the tt sine at `reltol=1e-4`) run the other whole-modulator benches one
-at a time.
+`make sine-precise` (the sine at `reltol=1e-4`, `CORNER` as for `make sine`) run the other
+whole-modulator benches one at a time, with the settings of the sign-off run.
 
 ## Sign-off
 
@@ -113,3 +117,4 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pend
 - `doc/runtime.rst`: the simulation cost of the whole modulator, and the causes of the stops.
 - `scripts/pulse_breakpoints.py`: the breakpoint arithmetic of ngspice's PULSE and PWL sources for the bench clock.
 - `doc/notes/`: block notes with each design failure, its cause and fix.
+- `doc/plots/`: the generated plots, with their generator.

@@ -128,8 +128,20 @@ small" (see the design failures).
   follows the measured window in the zero-input runs, and it moved D1 and D2 in both runs.
 - One reset_recovery run at fast_hot logged "XSPICE time is behind vtime" and "time
   reversal in Icarus Shim VPI" after ngspice rejected a timestep past an event that the
-  logic had already taken. The measurement code fails any run with such a message. The
-  cause is open.
+  logic had already taken. The measurement code fails any run with such a message. Cause
+  (ngspice's d_cosim and dctran.c read, and the Icarus shim logged in reset_recovery runs):
+  d_cosim runs the logic only at accepted timepoints, and when the step that holds a clock
+  event ends more than its delay after the event, it sets a breakpoint just after the event
+  and backs ngspice up. If ngspice then rejects that shorter step and lands before the
+  event, Icarus is left ahead of ngspice and the run is void. With 0.1 ns in the input
+  bridge and 0.15 ns in d_cosim, the steps at the 1 ns clock edges of that rig could end
+  past the delay. With dem clocked through an extra inverter and RC to stress it, 77 of 277
+  code edges backed up. Fix: 0.01 ns in the input bridge and 0.24 ns in d_cosim, the same
+  0.3 ns in all. The bench clock's falling ramp ends in a breakpoint, so the step that
+  holds the event stays below about 0.13 ns at every corner, and no edge backed up in 369
+  (present rig, three corners) or in 277 (stressed deck). The codes of reset_recovery were
+  the same in every clock at all three corners. A logic output that went out late or was
+  lost ("impossible delay", "Event queue overflow") now voids a run too.
 - With full scale applied through reset, the codes tracked 45 clocks after the release of
   rst_n at tt and 28 at slow_cold (reset_recovery, clean sign-off run), because the
   integrators ran open into their rails while the codes were held at zero. We placed a
@@ -243,3 +255,18 @@ small" (see the design failures).
   two runs with the same codes): U2 rails at 1.14 V after the release and is back within
   0.45 V only at clock 21, while the codes alone track from clock 8. This is the less
   damped loop 2 of fast_hot, left to the corners work; the row stays on `signoff/pending`.
+- The start-up bench gave no figure at fast_hot in the sign-off run of 3865e89: the
+  operating point of the whole modulator failed under both gmin methods, source stepping
+  and the transient operating point. It had converged before loop 2 took dac_cell2. Finer
+  source stepping (100 steps) mended fast_hot and broke tt and slow_cold, and a 1 Tohm
+  shunt on every node mended tt and fast_hot and broke slow_cold (the operating-point deck
+  alone, each corner). The homotopy is that fragile because the open comparator latches and
+  logic gates leave many solutions. Fix: the bench runs the operating point as before and
+  retries it alone with the shunt when it fails, which lands every corner and moves the
+  levels by less than 0.1 mV (startup and startup_clocked at the three corners, 545cd27).
+- At slow_cold the sine at `reltol=1e-4` read 75.7 dB with HD3 at -75.9 dBc, against
+  79.25 dB and -79.4 dBc under the sign-off settings on the same commit (f4f59ff) and
+  82.8 dB in the sign-off run of 3865e89. The third harmonic at slow_cold is the circuit's,
+  and the step error of the sign-off settings scatters it, so the row passes in CI with a
+  real margin of about 1.7 dB. The source (opamp1 over the U1 swing at 1.08 V and -20 C, or
+  the input resistors) is not yet found and is left to the corners work.
