@@ -178,3 +178,26 @@ def test_held_clock_accepts_codes_that_never_move(command, capsys):
     write_runs(command, codes_move=False)
     assert startup.main(["--clock", "held"]) == 0
     assert figures(capsys.readouterr().out)["wrong_nodes"] == "0"
+
+
+def test_failed_operating_point_is_retried_with_the_shunt(command, monkeypatch, capsys):
+    # The first operating point stops; the retry with the shunt lands.
+    write_runs(command)
+    staged = command / "staged" / "op"
+    good = {item.name: item.read_text() for item in staged.iterdir()}
+    (staged / "operating.txt").unlink()
+    (staged / "run.log").write_text((CASES / "run_stopped.log").read_text())
+    planned = {command / "op" / "run.sp": ("operating.txt",), command / "ramp" / "run.sp": ("startup.txt", "codes.txt")}
+    shunts = []
+
+    def decks(folder, clock_on=True, shunt=False):
+        shunts.append(shunt)
+        if shunt:
+            for name, text in good.items():
+                (staged / name).write_text(text)
+        return planned
+
+    monkeypatch.setattr(startup, "decks", decks)
+    assert startup.main() == 0
+    assert shunts == [False, True]
+    assert "wrong_nodes = 0" in capsys.readouterr().out
