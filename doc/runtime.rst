@@ -34,7 +34,10 @@ shunt, and the start-up benches of the next commit, 545cd27, ran at every corner
 own.
 
 That is 8 minutes over the budget of 75 minutes, so ``cost`` stays on ``signoff/pending``.
-RUN2_PLACEHOLDER
+``.ci/run`` on a fresh clone of commit 545cd27, which retries that operating point, ran
+with nothing else on the machine. Its sines and ``dc_zero`` runs gave the same figures as
+the run of 3865e89, and its sines used about 1.4 s of CPU a clock; it had not finished when
+this was written.
 
 Cost of the present circuit
 ---------------------------
@@ -469,8 +472,7 @@ The tt sine at the sign-off settings with the clock of flat points every 0.5 ns 
 the transient, about 8.5 dB above that of ``reltol=1e-4``; both lie well above the 74 dB of
 the specification, and the sign-off figure errs low. The ``reltol=1e-4`` run took 2 hours
 52 minutes for 2632 clocks (3.9 s a clock) while up to twenty other runs shared the cores.
-The sines with the present clock (flat points every 0.25 ns) had not finished when this
-was written.
+Both ran with the clock of flat points every 0.5 ns, the cut before the present one.
 
 At slow_cold the same comparison goes the other way. The slow_cold sine of f4f59ff read
 79.25 dB under the sign-off settings (HD3 at -79.4 dBc) and 75.74 dB at ``reltol=1e-4``
@@ -489,7 +491,9 @@ and no co-simulation message:
 
 - the sign-off run of 3865e89: three sines (2632 clocks each), fifteen ``dc_transfer``
   points (493), twelve ``dc_zero`` runs (493), overload (332), reset_recovery (160) and the
-  clocked start-up (61) at every corner, about 11,000 clocks at tt and 22,800 in all;
+  clocked start-up (61) at every corner, about 11,000 clocks at tt and 22,800 in all (the
+  operating point of the start-up bench at fast_hot, which did not converge, is no
+  transient);
 - the sign-off run of 125ea77 up to its 31st minute, when it was stopped for the next
   commit, and seven 150-clock sines at the three corners with the present circuit;
 - the CI set of commit d6f2a78 at every corner (about 9,200 clocks), the continuous sines
