@@ -48,7 +48,7 @@ is an estimate from .noise, because ngspice devices are silent in transient.
 | first integrator, differential phase margin | 71.5° | 80.0° | 64.5° | ≥ 50° | schematic, CI `stb_loop1` |
 | first op-amp, common-mode phase margin | 68.0° | 72.8° | 63.6° | ≥ 50° | schematic, CI `stb_loop1` |
 | second integrator, differential phase margin | 95.4° | 97.3° | 94.9° | ≥ 50° | schematic, CI `stb_loop2` |
-| second OTA, common-mode phase margin | PM2CM | ≥ 50° | schematic, CI `stb_loop2` |
+| second OTA, common-mode phase margin | 83.0° | 85.6° | 80.5° | ≥ 50° | schematic, CI `stb_loop2` |
 | start-up from zero, clock held, bias and common-mode nodes within 5% | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us | schematic, `startup` at 545cd27 |
 | nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | schematic, `startup` at 545cd27 |
 | start-up from zero with the clock running | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | schematic, `startup_clocked` at 545cd27 |
