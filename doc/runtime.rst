@@ -34,10 +34,11 @@ shunt, and the start-up benches of the next commit, 545cd27, ran at every corner
 own.
 
 That is 8 minutes over the budget of 75 minutes, so ``cost`` stays on ``signoff/pending``.
-``.ci/run`` on a fresh clone of commit 545cd27, which retries that operating point, ran
-with nothing else on the machine. Its sines and ``dc_zero`` runs gave the same figures as
-the run of 3865e89, and its sines used about 1.4 s of CPU a clock; it had not finished when
-this was written.
+``.ci/run`` on a fresh clone of commit 545cd27, which retries that operating point, took
+80 minutes 19 seconds (4819 s: 4728 s for the rows, 45 s for the two planted faults) with
+nothing else on the machine, and ended ``SIGNOFF OPEN`` with 21 of 27 rows passed and both
+faults caught. Its whole-modulator runs gave the same figures as the run of 3865e89, and
+no transient stopped or was voided. That is 5 minutes over the budget of 75 minutes.
 
 Cost of the present circuit
 ---------------------------

@@ -27,9 +27,9 @@ is checked against the RTL in the logic bench.
 
 Every figure is from the schematic (no layout is drawn yet, and the model is not built)
 and names the run that made it. "CI" means a bench of `signoff/smash.toml` in the
-`signoff run` of `.ci/run` on a fresh clone of commit 3865e89 with an empty HOME. The commit
-after it changes only the start-up bench's operating point and the documents, and that
-bench was rerun at every corner with it (`signoff sim ... startup startup_clocked`). Noise
+`signoff run` of `.ci/run` on a fresh clone of commit 545cd27 with an empty HOME (80 minutes
+19 seconds, `SIGNOFF OPEN`, `doc/runtime.rst`). The commits after it add a test and
+documents. Every whole-modulator figure was the same in the earlier run of 3865e89. Noise
 is an estimate from .noise, because ngspice devices are silent in transient.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
@@ -49,9 +49,9 @@ is an estimate from .noise, because ngspice devices are silent in transient.
 | first op-amp, common-mode phase margin | 68.0° | 72.8° | 63.6° | ≥ 50° | schematic, CI `stb_loop1` |
 | second integrator, differential phase margin | 95.4° | 97.3° | 94.9° | ≥ 50° | schematic, CI `stb_loop2` |
 | second OTA, common-mode phase margin | 83.0° | 85.6° | 80.5° | ≥ 50° | schematic, CI `stb_loop2` |
-| start-up from zero, clock held, bias and common-mode nodes within 5% | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us | schematic, `startup` at 545cd27 |
-| nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | schematic, `startup` at 545cd27 |
-| start-up from zero with the clock running | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | schematic, `startup_clocked` at 545cd27 |
+| start-up from zero, clock held, bias and common-mode nodes within 5% | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us | schematic, CI `startup` |
+| nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | schematic, CI `startup` |
+| start-up from zero with the clock running | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | schematic, CI `startup_clocked` |
 | input-referred noise, 1 Hz to 8 kHz, worst of codes +2 and 0 | 25.1 uVrms | 24.5 uVrms | 25.8 uVrms | ≤ 40 uVrms | schematic, .noise estimate, CI `noise` |
 | share of the DAC bias lines in that noise | 14.1 uVrms | 14.7 uVrms | 13.0 uVrms | budget 9 uVrms | schematic, .noise estimate, CI `noise` |
 | cell A against cell B current, mean ± 3 sigma of 12 samples | -0.54% to +0.44% | | | ±1% | schematic, CI `dac_match` |
@@ -72,7 +72,7 @@ rails after the release, and stands on `signoff/pending`.
 
 A whole-modulator clock costs about 449 Newton iterations at tt, 1.4 s to 1.5 s of CPU
 while eight runs share the machine, so the sign-off run with its three continuous sines
-takes about 80 minutes on 8 cores (`doc/runtime.rst`). Block figures that no row judges,
+takes about 80 minutes on 8 cores, against a budget of 75 (`doc/runtime.rst`). Block figures that no row judges,
 such as the op-amp gain and the quantizer thresholds, are in `doc/notes/`.
 
 ## Ports
