@@ -6,8 +6,11 @@ export TMPDIR ?= /tmp
 CONFIG := signoff/smash.toml
 CORNER ?= tt
 COSIM := build/dem/dem.vvp
+LAYOUT := build/layout/loop1.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all sine sine-precise dc-transfer dc-zero overload reset-recovery cosim test pytest signoff logic probe-copies clean
+.PHONY: all sine sine-precise dc-transfer dc-zero overload reset-recovery cosim test pytest signoff logic probe-copies layout layout-png clean
 
 all: sine
 
@@ -50,6 +53,19 @@ overload: $(VENV)/ready $(COSIM)
 reset-recovery: $(VENV)/ready $(COSIM)
 	signoff sim $(CONFIG) reset_recovery --corner $(CORNER) --out build/reset_recovery
 
+# DRAWN FIRST INTEGRATOR
+# Magic leaves EXTBlock off its rppd, so a KLayout step adds it to the GDS that signoff reads.
+$(LAYOUT): layout/loop1.tcl scripts/extblock.py
+	mkdir -p $(dir $@)
+	rm -f $@ build/layout/loop1_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/loop1.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) scripts/extblock.py build/layout/loop1_magic.gds $@
+
+layout: $(LAYOUT)
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/plots/loop1_layout.png
+
 # GENERATED PROBE COPIES OF THE STABILITY BENCHES
 probe-copies:
 	python3 scripts/probe_copies.py
@@ -58,8 +74,9 @@ probe-copies:
 pytest: $(VENV)/ready
 	python -m pytest -q tests
 
-signoff: $(VENV)/ready $(COSIM)
+signoff: $(VENV)/ready $(COSIM) $(LAYOUT)
 	signoff run $(CONFIG)
+	signoff run signoff/loop1.toml
 
 test: pytest signoff
 

@@ -1,8 +1,12 @@
 .subckt dac_cell vdd vss hi lo outp outn dump vbp vbn
 
 * ELEMENTS
-XMn nd vbn vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Iu in strong inversion for low gm, L for 4 uV of flicker
-XMp pd vbp vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ Iu in strong inversion for low gm, L for 5 uV of flicker
+* Each element is two series halves, drawn in common centroid with the other cell's, so the
+* width stays that of the bias diode's fingers.
+XMn1 nd vbn mn vss sg13_lv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Iu in strong inversion for low gm, 4u x 40u in all for 4 uV of flicker
+XMn2 mn vbn vss vss sg13_lv_nmos w=4u l=20u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp1 pd vbp mp vdd sg13_lv_pmos w=10u l=20u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ Iu in strong inversion for low gm, 10u x 40u in all for 5 uV of flicker
+XMp2 mp vbp vdd vdd sg13_lv_pmos w=10u l=20u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * NMOS SWITCHES
 XSnp outp h nd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 30 mV drop at 0.54 V gate drive
@@ -14,8 +18,6 @@ XSnz dump z nd vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSpn outn hb pd pd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ 3x the NMOS width for the same drop
 XSpp outp lb pd pd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XSpz dump zb pd pd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-cwnd nd vss 3f
-cwpd pd vss 3f
 
 * INPUT GATES
 * hi and lo drive only these gates. Each element's dump switch is driven one gate ahead of its

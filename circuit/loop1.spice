@@ -3,17 +3,27 @@
 .include dac_cell.spice
 
 * INPUT RESISTORS
-XRinp inp sp vss rppd w=0.5u l=177u $ 90k, 100k with the source
-XRinn inn sn vss rppd w=0.5u l=177u
+* Each leg is six segments in series, interleaved with the other leg's. They add up to
+* 175.7 um, because the five inner pairs of heads count as about 1.3 um of body, so a leg
+* keeps the 90k of one 177 um strip.
+XRinp1 inp sp1 vss rppd w=0.5u l=29.28u $ 90k, 100k with the source
+XRinp2 sp1 sp2 vss rppd w=0.5u l=29.28u
+XRinp3 sp2 sp3 vss rppd w=0.5u l=29.28u
+XRinp4 sp3 sp4 vss rppd w=0.5u l=29.28u
+XRinp5 sp4 sp5 vss rppd w=0.5u l=29.28u
+XRinp6 sp5 sp vss rppd w=0.5u l=29.28u
+XRinn1 inn sn1 vss rppd w=0.5u l=29.28u
+XRinn2 sn1 sn2 vss rppd w=0.5u l=29.28u
+XRinn3 sn2 sn3 vss rppd w=0.5u l=29.28u
+XRinn4 sn3 sn4 vss rppd w=0.5u l=29.28u
+XRinn5 sn4 sn5 vss rppd w=0.5u l=29.28u
+XRinn6 sn5 sn vss rppd w=0.5u l=29.28u
 
 * INTEGRATOR
-XC1p sp u1n cap_cmim w=71.2u l=71.2u $ 7.6 pF, k1 = 2 Iu Ts / C1 = 0.2 V
-XC1n sn u1p cap_cmim w=71.2u l=71.2u
+* Sixteen 17.76 um units a leg give the 7.6 pF of one 71.2 um plate, edges included.
+XC1p sp u1n cap_cmim w=17.76u l=17.76u m=16 $ 7.6 pF, k1 = 2 Iu Ts / C1 = 0.2 V
+XC1n sn u1p cap_cmim w=17.76u l=17.76u m=16
 Xop vdd vss sp sn u1p u1n vcm bias opamp1
-cwsp sp vss 20f
-cwsn sn vss 20f
-cwu1p u1p vss 20f
-cwu1n u1n vss 20f
 
 * RESET SWITCHES
 * Both ends sit near vcm, which leaves a single device almost off at slow_cold, so each switch
