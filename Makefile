@@ -10,7 +10,7 @@ LAYOUT := build/layout/loop1.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sine sine-precise dc-transfer dc-zero overload reset-recovery cosim test pytest signoff logic probe-copies layout layout-png clean
+.PHONY: all sine sine-precise dc-transfer dc-zero overload reset-recovery cosim test pytest signoff logic probe-copies layout layout-png crossed clean
 
 all: sine
 
@@ -40,6 +40,14 @@ sine: $(VENV)/ready $(COSIM)
 # WHOLE-MODULATOR BENCHES, ONE AT A TIME
 sine-precise: $(VENV)/ready $(COSIM)
 	signoff sim bench/precise.toml sine --corner $(CORNER) --out build/sine_precise_$(CORNER)
+
+# CROSSED CORNERS
+# The block benches, start-up and recovery from reset at the corners of bench/crossed.toml,
+# all six unless CORNER names one.
+crossed: CORNER := slow_cold_hv,fast_hot_lv,slow_cold_bcs,fast_hot_wcs,sf,fs
+crossed: $(VENV)/ready $(COSIM) $(LAYOUT)
+	signoff sim bench/crossed.toml stb_loop1 cm_loop1 stb_loop2 noise dac_match startup reset_recovery \
+	  --corner $(CORNER) -j 3 --out build/crossed
 
 dc-transfer: $(VENV)/ready $(COSIM)
 	signoff sim $(CONFIG) dc_transfer --corner $(CORNER) --out build/dc_transfer

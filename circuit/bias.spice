@@ -8,12 +8,16 @@ XMNfa pa ibias vss vss sg13_lv_nmos w=31.8u l=120u as=10.81p ad=10.81p ps=64.28u
 XCref ibias vss cap_cmim w=20u l=20u $ 0.6 pF against pin noise
 
 * DAC LINES
-* Each line diode is four fingers of its element's size, so the ratio holds over corners, R6.
+* Each line diode is four fingers of its element's size, drawn as the element is, so the ratio
+* holds over corners, R6. The models move the current of two series 20u halves by up to 6.5% from one 40u
+* device, so a diode of one 40u device would not copy the element.
 * A multi-finger device has the mismatch of the averaged elements and is one device to evaluate.
-XMPdp vbp_dac vbp_dac vdd vdd sg13_lv_pmos w=40u l=40u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u  $ four fingers of a PMOS element
+XMPdp1 vbp_dac vbp_dac pdm vdd sg13_lv_pmos w=40u l=20u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u  $ four fingers of a PMOS element, two series halves as drawn
+XMPdp2 pdm vbp_dac vdd vdd sg13_lv_pmos w=40u l=20u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 XMPa pa pa vdd vdd sg13_lv_pmos w=54.2u l=40u as=18.43p ad=18.43p ps=109.1u pd=109.1u  $ 6.25 uA diode for the NMOS line and the outputs
 XMPn vbn_dac pa vdd vdd sg13_lv_pmos w=54.2u l=40u as=18.43p ad=18.43p ps=109.1u pd=109.1u  $ 6.25 uA into the NMOS line
-XMNdn vbn_dac vbn_dac vss vss sg13_lv_nmos w=16u l=40u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u  $ four fingers of an NMOS element
+XMNdn1 vbn_dac vbn_dac ndm vss sg13_lv_nmos w=16u l=20u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u  $ four fingers of an NMOS element, two series halves as drawn
+XMNdn2 ndm vbn_dac vss vss sg13_lv_nmos w=16u l=20u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 XCvbn vbn_dac vss cap_cmim w=40u l=40u $ 2.4 pF against DAC kickback
 XCvbp vdd vbp_dac cap_cmim w=40u l=40u $ 2.4 pF against DAC kickback
 cwvbn vbn_dac vss 20f
