@@ -1,7 +1,7 @@
 .subckt dac_cell2 vdd vss hi lo outp outn dump vbp vbn
 
 * ELEMENTS
-XMn nd vbn vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ same element as loop 1, so the bias lines copy it
+XMn nd vbn vss vss sg13_lv_nmos w=4u l=40u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ one finger of the bias diode, so the bias lines copy it
 XMp pd vbp vdd vdd sg13_lv_pmos w=10u l=40u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 cwnd nd vss 3f
 cwpd pd vss 3f

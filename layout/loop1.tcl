@@ -172,8 +172,9 @@ proc single_resistor {name w l top bottom} {
     set cursor [expr {$cursor + $bx2 - $bx1 + 2.0}]
 }
 
-# Unit MIM columns. Legs on "up" are joined above the array, legs on "down" below it,
-# the bottom plates in Metal5 and the top plates in TopMetal1.
+# Unit MIM columns. Leg P is joined above the array and leg N below it, the bottom plates
+# in Metal5 and the top plates in TopMetal1. Both buses span the whole array and leave on
+# its left, so that the legs see the same wiring.
 set busroom 7.0
 proc capacitors {name side ny pattern nets} {
     global row pins draws cursor busroom
@@ -193,23 +194,15 @@ proc capacitors {name side ny pattern nets} {
     }
     set top [expr {$by2 + $dy}]
     set bottom [expr {$by1 + $dy}]
-    foreach leg {P N} net [lrange $nets 0 1] bnet [lrange $nets 2 3] dir {up down} {
+    set left [expr {[lindex $centers 0 1] - $width / 2 - 1.5}]
+    set far [expr {$left - 3.5}]
+    set extent [list [expr {$far - 1.0}] [lindex $centers end 1]]
+    foreach leg {P N} net [lrange $nets 0 1] bnet [lrange $nets 2 3] sign {1 -1} dir {up down} {
         set xs {}
         foreach c $centers { if {[lindex $c 0] eq $leg} { lappend xs [lindex $c 1] } }
-        set xs [lsort -real $xs]
-        if {$dir eq "up"} {
-            set edge $top
-            set sign 1
-            set near [expr {[lindex $xs 0] - $width / 2 - 1.5}]
-            set far [expr {$near - 3.5}]
-        } else {
-            set edge $bottom
-            set sign -1
-            set near [expr {[lindex $xs end] + $width / 2 + 1.5}]
-            set far [expr {$near + 3.5}]
-        }
-        lappend draws [list capbus $sign $edge $xs $near $far]
-        lappend pins [list $near [expr {$edge + $sign * 2.0}] $bnet $dir cap5]
+        set edge [expr {$sign > 0 ? $top : $bottom}]
+        lappend draws [list capbus $sign $edge $xs $far $extent]
+        lappend pins [list $left [expr {$edge + $sign * 2.0}] $bnet $dir cap5]
         lappend pins [list $far [expr {$edge + $sign * 5.0}] $net $dir cap6]
     }
     set cursor [expr {$x + 6.0}]
@@ -324,6 +317,15 @@ proc build_rows {} {
     }
     finish_row
 
+    # Integrating capacitors, legs interleaved PNNP PNNP
+    # The row sits between the DAC switches and the resistors, so that the channels on both
+    # sides carry sp, sn, u1p and u1n and the trunks of the two legs end at the same height.
+    # The sn leg is joined above the array and the sp leg below it, because this way round
+    # the extracted loads of sp and sn came out within 4 fF of each other.
+    start_row
+    capacitors c1 17.76 4 PNNPPNNP {sn sp u1p u1n}
+    finish_row
+
     # Resistors and the opamp capacitors
     start_row
     resistors rin 0.5 29.28 6 {{inp sp} {inn sn}}
@@ -332,11 +334,6 @@ proc build_rows {} {
     resistors rs 0.5 58.74 20 {{u1p xop_cms} {u1n xop_cms}}
     capacitors cc 15.77 4 PN {xop_zp xop_zn u1p u1n}
     capacitors cs 11.5 1 PN {u1p u1n xop_cms xop_cms}
-    finish_row
-
-    # Integrating capacitors, legs interleaved PNNP PNNP
-    start_row
-    capacitors c1 17.76 4 PNNPPNNP {sp sn u1n u1p}
     finish_row
 }
 
@@ -360,6 +357,11 @@ foreach net [lsort [array names netrows]] {
         lappend trunknets $net
     }
 }
+
+# The loop's nets are mirrored between the supply trunks. Tracks keep the trunk order, so
+# the two legs have mirrored neighbours on the spine and in every channel.
+set mirrored {vss u1n sp inp inn sn u1p vdd}
+set trunknets [concat [lsearch -all -inline -not -regexp $trunknets "^([join $mirrored |])\$"] $mirrored]
 set spinewidth [expr {([llength $trunknets] + 1) * $pitch + 1.0}]
 array set trunkx {}
 set i 0
@@ -464,9 +466,7 @@ for {set r 0} {$r < $nrows} {incr r} {
                 if {$leg == 0} {
                     square via1 $xa $yc
                     square via1 $xb $yc
-                    square via1 $xa $yc
-                square via1 $xb $yc
-                rect metal2 $xa [expr {$yc - 0.15}] $xb [expr {$yc + 0.15}]
+                    rect metal2 $xa [expr {$yc - 0.15}] $xb [expr {$yc + 0.15}]
                 } else {
                     set yo [expr {$yc + $sign * 1.2}]
                     foreach x [list $xa $xb] {
@@ -477,7 +477,8 @@ for {set r 0} {$r < $nrows} {incr r} {
                 }
             }
             capbus {
-                lassign $item - sign edge xs near far
+                lassign $item - sign edge xs far extent
+                lassign $extent x1 x2
                 set edge [expr {$base + $edge}]
                 set y5 [expr {$edge + $sign * 2.0}]
                 set y6 [expr {$edge + $sign * 5.0}]
@@ -486,10 +487,8 @@ for {set r 0} {$r < $nrows} {incr r} {
                     rect metal5 [expr {$x - 0.5}] [expr {min($inner, $y5)}] [expr {$x + 0.5}] [expr {max($inner, $y5)}]
                     rect metal6 [expr {$x - 0.82}] [expr {min($inner, $y6)}] [expr {$x + 0.82}] [expr {max($inner, $y6)}]
                 }
-                set all [lsort -real [concat $xs $near]]
-                rect metal5 [expr {[lindex $all 0] - 0.5}] [expr {$y5 - 0.5}] [expr {[lindex $all end] + 0.5}] [expr {$y5 + 0.5}]
-                set all [lsort -real [concat $xs $far]]
-                rect metal6 [expr {[lindex $all 0] - 1.0}] [expr {$y6 - 1.0}] [expr {[lindex $all end] + 1.0}] [expr {$y6 + 1.0}]
+                rect metal5 $x1 [expr {$y5 - 0.5}] [expr {$x2 + 0.5}] [expr {$y5 + 0.5}]
+                rect metal6 $x1 [expr {$y6 - 1.0}] [expr {$x2 + 1.0}] [expr {$y6 + 1.0}]
                 square via5 $far $y6 0.45
             }
         }
