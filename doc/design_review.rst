@@ -46,10 +46,11 @@ built, and the item is on ``signoff/pending``.
      - ``stb_loop1``, ``stb_loop2`` and ``noise`` close a DC servo on the bench's input
        source and fail unless the integrator outputs sit within 50 mV of balance with the
        key devices saturated.
-     - ``stb_loop1``, ``stb_loop2`` and ``noise`` print ``op_ok`` at every corner. The
-       loops are broken in probe copies that ``scripts/probe_copies.py`` writes from the
-       circuit files, and ``tests/test_probe_copies.py`` fails when they are stale. The run
-       with 3 mV of added input offset is not yet made.
+     - ``stb_loop1``, ``stb_loop2`` and ``noise`` print ``op_ok`` at every corner. Loop 2
+       is broken in a probe copy that ``scripts/probe_copies.py`` writes from the circuit
+       files, and ``tests/test_probe_copies.py`` fails when it is stale. ``smashadc.stb``
+       breaks the extracted loop1 of each run at opamp1's output stage
+       (``tests/test_stb.py``). The run with 3 mV of added input offset is not yet made.
    * - R5
      - A short record cannot see HD2, because a tone in bin 1 puts HD2 inside its own
        Hann main lobe.
@@ -189,3 +190,11 @@ built, and the item is on ``signoff/pending``.
        margin is about 1.7 dB. Finding its source is left to the corners work.
      - ``make sine-precise CORNER=slow_cold`` on f4f59ff (``doc/runtime.rst``). Not yet
        mended.
+   * - L1
+     - Routing that differs between the two legs of the drawn loop1 puts wiring capacitance
+       across one C1 and not the other, which turns a common-mode input into signal.
+     - medium
+     - The legs are routed as mirrors, so the capacitance across each C1 agrees within
+       1.2 fF of 85 fF (``doc/notes/layout.md``).
+     - ``cm_rejection`` of ``signoff/loop1.toml`` on the extracted core at every corner
+       (at least 60 dB), with a C1 leg one unit short as its planted fault.
