@@ -23,7 +23,7 @@ cwvbp vbp_dac vss 20f
 XMPop1 ib_op1 pa vdd vdd sg13_lv_pmos w=39.2u l=40u as=13.33p ad=13.33p ps=79.08u pd=79.08u  $ 5 uA, width trimmed in simulation
 XMPota2 ib_ota2 pa vdd vdd sg13_lv_pmos w=39.2u l=40u as=13.33p ad=13.33p ps=79.08u pd=79.08u  $ 5 uA
 XMPq1 ib_q1 pa vdd vdd sg13_lv_pmos w=15.7u l=40u as=5.338p ad=5.338p ps=32.08u pd=32.08u  $ 2.0 uA
-XMPq2 ib_q2 pa vdd vdd sg13_lv_pmos w=11.7u l=40u as=3.978p ad=3.978p ps=24.08u pd=24.08u  $ 1.5 uA
+XMPq2 ib_q2 pa vdd vdd sg13_lv_pmos w=9.4u l=40u as=3.196p ad=3.196p ps=19.48u pd=19.48u  $ 1.5 uA, width trimmed in simulation, sets the Q2 step
 
 * VCM DIVIDER
 XRvcm1 vdd vcm vss rppd w=0.5u l=394u $ 200k, 3 uA

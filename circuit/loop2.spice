@@ -17,17 +17,19 @@ XCd1 dp dn cap_cmim w=20.62u l=20.62u  $ 0.64 pF, the pair gives 1.28 pF, 1.34 p
 XCd2 dn dp cap_cmim w=20.62u l=20.62u  $ other half, plates swapped for symmetry
 
 * INTEGRATOR
-* k2: 2 * I2 * Ts / C2 = 0.075 V, a2: 2 * I2 * Rz2 = 0.1125 V, Rz2 * C2 = 1.5 Ts.
+* k2: 2 * I2 * Ts / C2, a2: 2 * I2 * Rz2, both over the Q2 step, Rz2 * C2 = 1.5 Ts.
 * The OTA needs 2 * I2 / gm (about 8 mV) across its inputs to deliver the feedback current,
-* which pushes a share of each DAC pulse into Re. Half of that charge leaves through Rd and
-* is lost. C2 is therefore 7.5% below and Rz2 17% above the bare equations, trimmed in the
-* transient bench at typical.
-XRzp suma midp vss rppd w=0.5u l=467.7u  $ Rz2 240k against 204.5k bare
-XRzn sumb midn vss rppd w=0.5u l=467.7u  $ Rz2 240k
-XC2p midp u2n cap_cmim w=46.91u l=46.91u  $ C2 3.31 pF against 3.58 pF bare
-XC2n midn u2p cap_cmim w=46.91u l=46.91u  $ C2 3.31 pF
-XCzp suma midp cap_cmim w=8.11u l=8.11u  $ 100 fF lead across Rz2 against the summing node pole
-XCzn sumb midn cap_cmim w=8.11u l=8.11u  $ 100 fF, Rz2 * Cz = 22 ns
+* which pushes a share of each DAC pulse into Re, and half of that charge leaves through Rd.
+* The proportional step also builds over about 120 ns. The sampled pulse response at
+* typical therefore gives k2 = 0.44 and a2 = 0.61 steps, with poles at 0.72 and -0.54.
+* The Q2 step is iref * rppd, so k2 goes as 1 / (rppd * cap_cmim) and moves -15% and +26%
+* over the corners, while a2 holds. The poles stay within 0.78 at every corner.
+XRzp suma midp vss rppd w=0.5u l=387.1u  $ Rz2 197k
+XRzn sumb midn vss rppd w=0.5u l=387.1u  $ Rz2 197k
+XC2p midp u2n cap_cmim w=51.56u l=51.56u  $ C2 4.0 pF, U2 of 0.45 V is three Q2 steps of 0.15 V
+XC2n midn u2p cap_cmim w=51.56u l=51.56u  $ C2 4.0 pF
+XCzp suma midp cap_cmim w=8.91u l=8.91u  $ 120 fF lead across Rz2 against the summing node pole
+XCzn sumb midn cap_cmim w=8.91u l=8.91u  $ 120 fF, Rz2 * Cz = 24 ns
 Xota vdd vss suma sumb u2p u2n vcm bias ota2
 
 * RESET SWITCHES

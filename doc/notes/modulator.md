@@ -39,18 +39,52 @@ steps are 0.6 V and 0.45 V), the output common modes sat within 15 mV of vcm, an
 mean of D1+D2 was 0.39 against 0.39 for the input code. This shows the loops closing with
 the right signs; it is far too short for a spectrum.
 
+## Loop 2 coefficients
+
+Loop 2 is checked at every corner from its own sampled pulse response, in units of the Q2
+step. A deck of loop2 with the bias block and a Q2 quantizer as load (clock held low) holds
+U1 at vcm, releases the reset switches and drives DAC2 with one clock of +1 and, ten clocks
+later, one clock of -1, each starting half a clock plus 1 ns after a sample instant. U2 at
+the following sample instants, over the Q2 step (twice the ladder voltage in the same deck),
+gives g1 = a2 + k2/2 at the first sample and g2 = k2 after it, followed by a leak of 0.25% a
+clock. The poles are the roots of 1 + sum(g[n] z^-n) with that tail. An operating-point deck
+with DAC2 held at +1 and a DC servo on U1 gives I2 from the currents in Re, and C2 and Rz2
+from .ac and .op of the same devices alone. All figures below are from the schematic.
+
+| figure | tt | slow_cold | fast_hot |
+| --- | --- | --- | --- |
+| I2, mean of the NMOS and PMOS element (uA) | 0.289 | 0.280 | 0.306 |
+| C2 (pF) | 4.00 | 4.39 | 3.60 |
+| Rz2 (kOhm) | 196.6 | 214.8 | 179.0 |
+| Q2 step in the modulator (mV) | 150.3 | 159.3 | 137.0 |
+| k2 and a2 from the equations, in steps | 0.470, 0.756 | 0.391, 0.755 | 0.606, 0.799 |
+| k2 and a2 from the pulse response, in steps | 0.442, 0.611 | 0.376, 0.640 | 0.555, 0.604 |
+| poles from the equations, DACs half a clock late | 0.73, -0.72 | 0.77, -0.72 | 0.66, -0.76 |
+| poles from the pulse response | 0.72, -0.54 | 0.77, -0.58 | 0.64, -0.50 |
+
+I2 comes from ibias through mirrors, while the Q2 step is iref times rppd, so a2 holds over
+the corners and k2 goes as 1 / (rppd * cap_cmim). A bias of I2 that followed rppd would
+double the spread of k2 and move a2, and no passive bias can follow the product of rppd and
+cap_cmim, so we keep I2 fixed. The poles stay within 0.8 at all three corners. The slowest
+pole is at slow_cold, where k2 is smallest, and fast_hot is the best damped corner of loop 2.
+The proportional step builds over about 120 ns after the DAC edge, and part of it flows
+into Re, so the effective a2 is 0.61 rather than 0.76, which takes the negative pole from
+-0.72 to -0.54.
+
 ## Recovery from reset and overload
 
 The figures below come from the schematic, in the reset_recovery and overload benches with
-the reset switches in place. Runs marked cshunt used `cshunt=1e-15` on top of the sign-off
-settings, because the same run under the sign-off settings stopped with "timestep too
-small" (see the design failures).
+the reset switches in place and the Q2 step of 0.15 V, under the sign-off settings. The run
+marked cshunt used `cshunt=1e-15` on top of them, because the same run under the sign-off
+settings stopped with "timestep too small" (see the design failures), and predates the
+present loop 2.
 
 | row | tt | slow_cold | fast_hot | limit |
 | --- | --- | --- | --- | --- |
-| reset_recovery, clocks to track after rst_n rises | 10 | 8 (cshunt) | 46 | 20 |
-| U1 and U2 at the release of rst_n | 5 mV, 0 mV | 53 mV, 8 mV | 2 mV, 0 mV | |
-| overload_recovery, clocks after the overload | 0 (cshunt) | 0 (cshunt, no overload reached) | 9 (cshunt) | 20 |
+| reset_recovery, clocks to track after rst_n rises | 10 | 8 | 20 | 20 |
+| U1 and U2 peaks while rst_n is low | 63 mV, 40 mV | 143 mV, 100 mV | 77 mV, 47 mV | |
+| U2 peak after the release, at the sample instants | 0.34 V | 0.23 V | 1.02 V | |
+| overload_recovery, clocks after the overload | 0 (cshunt) | 0 (no overload reached) | 11 | 20 |
 
 ## Design failures
 
@@ -270,3 +304,38 @@ small" (see the design failures).
   and the step error of the sign-off settings scatters it, so the row passes in CI with a
   real margin of about 1.7 dB. The source (opamp1 over the U1 swing at 1.08 V and -20 C, or
   the input resistors) is not yet found and is left to the corners work.
+- reset_recovery at fast_hot read 21 clocks against 20, and the fast_hot sine's U2 peaked at
+  0.51 V against 0.45 V. The Q2 step in the modulator was 183 mV at tt, 195 mV at slow_cold
+  and 167 mV at fast_hot, not 150 mV (loop-2 coefficient decks, three corners): ib_q2
+  from the bias block delivered 1.84 uA at tt against its 1.5 uA (not traced further). Loop 2
+  holds U2 within a number of Q2 steps, so every U2 swing was 22% larger in volts than
+  planned against the fixed 0.45 V range. Loop 2's poles in steps were those of the table
+  above, so the miss at fast_hot was not a lack of damping. After the release U1 overshoots
+  to 0.67 V, loop 2 integrates the excess of E1 over its one-step DAC until U1 falls below
+  0.4 V at clock 10, and U2 then comes back only as fast as U1 unwinds, about 0.23 units a
+  clock, because full scale takes 1.77 of the 2 DAC units. Fix: C2 raised 1.21 times, with
+  Rz2 and Cz scaled to match, and XMPq2 narrowed from 11.7 um to 9.4 um (1.49 uA, Q2 step
+  150.3 mV at tt). This keeps k2 and a2 in steps and the poles as they were (pulse deck, three
+  corners) and scales U2 by 0.83. reset_recovery then read 20 at fast_hot, with U2 at 1.02 V
+  after the release against 1.14 V (9.4 um and 9.5 um alike), and 10 at tt and 8 at
+  slow_cold (9.5 um), all under the sign-off settings. The margin at fast_hot is nil, because
+  the overshoot of U1 sets it.
+- With XMPq2 at 9.5 um the start-up bench's operating point at slow_cold landed on the
+  zero-current state (gmin and source stepping failed, the transient operating point did
+  not), and all seven bias levels read wrong (startup and startup_clocked, slow_cold). At
+  9.4 um and 9.6 um it landed correctly, so the fragile homotopy of the start-up notes above
+  moved with a 1% change of one mirror. 9.4 um met startup and startup_clocked at the three
+  corners (13.7 us, 13.7 us and 16.1 us at tt, slow_cold and fast_hot).
+- The runs below used XMPq2 at 9.5 um, 1% more ladder current than the final 9.4 um.
+  stb_loop2 read 95.3 to 97.9 degrees differential and 80.9 to 85.8 degrees common mode
+  (95.4, 97.3 and 94.9, and 83.0, 85.6 and 80.5, before the change). noise read 25.1, 24.5 and
+  25.8 uVrms at tt, slow_cold and fast_hot, as before. overload read 11 clocks at fast_hot
+  and 0 at slow_cold, where no overload is reached. The sine read 88.5 dB at tt, 78.1 dB at
+  slow_cold (HD3 at -78.2 dBc) and 90.7 dB at fast_hot, with U2 peaking at 0.30 V, 0.27 V
+  and 0.37 V against 0.35 V, 0.33 V and 0.51 V before (sine, sign-off settings, 62, 59 and
+  62 minutes). At fast_hot the noise of D1+D2 from 400 kHz to 600 kHz still stands 7.8 dB
+  above that from 800 kHz to 1 MHz, against 2.0 dB at slow_cold. With loop 2 unchanged in
+  steps that rise is not loop 2's, and loop 1, whose gain also goes as 1 / (rppd * cap_cmim),
+  is the next suspect (not checked).
+- The Q1 step has the same excess as the Q2 step had (ladder 120 mV at tt, ib_q1 at 2.45 uA
+  against 2.0 uA). We leave it, because it sets loop 1's gain and the E1 scale of loop 2.
