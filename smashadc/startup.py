@@ -15,6 +15,9 @@ RAMP_END = 30e-6
 LEVELS = ("vcm", "xdut.ib_op1", "xdut.ib_ota2", "xdut.ib_q1", "xdut.ib_q2", "xdut.vbp_dac", "xdut.vbn_dac")
 PAIRS = {"u1_cm": ("xdut.u1p", "xdut.u1n"), "u2_cm": ("xdut.u2p", "xdut.u2n")}
 BITS = ("d1_hi", "d1_lo", "d2_hi", "d2_lo")
+NMOS_GATES = ("xdut.ib_op1", "xdut.ib_ota2", "xdut.ib_q1", "xdut.ib_q2", "xdut.vbn_dac")
+PMOS_GATES = ("xdut.vbp_dac",)
+DEAD = 0.15  # V from the rail, well below any threshold
 BENCH = runs.ROOT / "bench" / "startup.sp"
 
 
@@ -78,6 +81,20 @@ def codes_per_clock(table, vdd):
             codes.tri_level(sampled["d2_hi"], sampled["d2_lo"], vdd))
 
 
+def check_operating(folder, vdd):
+    """Raise RunError if the operating point sits in the state with no bias current.
+
+    A transient operating point can converge there after gmin and source stepping fail,
+    and every level would then be measured against a dead bias.
+    """
+    operating = codes.read_table(folder / "op" / "operating.txt")
+    levels = {name: float(column(operating, name)[0]) for name in LEVELS}
+    dead = [name for name in NMOS_GATES if levels[name] < DEAD]
+    dead += [name for name in PMOS_GATES if vdd - levels[name] < DEAD]
+    if dead:
+        raise runs.RunError(f"the operating point has no bias current at {', '.join(dead)}")
+
+
 def decks(folder, clock_on=True, shunt=False):
     """The operating-point and ramp decks, each run alone because the logic loads once a run.
 
@@ -122,14 +139,16 @@ def main(argv=()):
         planned = decks(folder, clock_on)
         try:
             runs.run_all(planned, planned)
+            check_operating(folder, vdd)
         except runs.RunError:
             # The operating point of the whole modulator fails to converge at some corners
             # under both gmin methods and source stepping, and which corner moves with small
-            # changes of the circuit. A 1 Tohm shunt on every node lands it there and moves
-            # the levels by less than 0.1 mV. The ramp deck is the same, so a failed ramp
-            # fails again.
+            # changes of the circuit, or lands with the bias off. A 1 Tohm shunt on every node
+            # lands it there and moves the levels by less than 0.1 mV. The ramp deck is the
+            # same, so a failed ramp fails again.
             planned = decks(folder, clock_on, shunt=True)
             runs.run_all(planned, planned)
+            check_operating(folder, vdd)
         found = measure(folder, vdd)
         d1, d2 = codes_per_clock(codes.read_table(folder / "ramp" / "codes.txt"), vdd)
     except (runs.RunError, codes.CodeFileError) as error:

@@ -201,3 +201,39 @@ def test_failed_operating_point_is_retried_with_the_shunt(command, monkeypatch, 
     assert startup.main() == 0
     assert shunts == [False, True]
     assert "wrong_nodes = 0" in capsys.readouterr().out
+
+
+def stage_dead_bias(command, monkeypatch, retry_lands):
+    """The first operating point lands with the bias off; the retry lands as staged if retry_lands."""
+    write_runs(command)
+    staged = command / "staged" / "op"
+    good = (staged / "operating.txt").read_text()
+    dead = {"vcm": [INTENDED["vcm"]], **{name: [value] for name, value in INTENDED.items()}}
+    dead["xdut.ib_op1"] = [0.01]
+    dead["xdut.vbp_dac"] = [1.19]
+    write_table(staged / "operating.txt", dead)
+    planned = {command / "op" / "run.sp": ("operating.txt",), command / "ramp" / "run.sp": ("startup.txt", "codes.txt")}
+    shunts = []
+
+    def decks(folder, clock_on=True, shunt=False):
+        shunts.append(shunt)
+        if shunt and retry_lands:
+            (staged / "operating.txt").write_text(good)
+        return planned
+
+    monkeypatch.setattr(startup, "decks", decks)
+    return shunts
+
+
+def test_operating_point_with_the_bias_off_is_retried_with_the_shunt(command, monkeypatch, capsys):
+    shunts = stage_dead_bias(command, monkeypatch, retry_lands=True)
+    assert startup.main() == 0
+    assert shunts == [False, True]
+    assert "wrong_nodes = 0" in capsys.readouterr().out
+
+
+def test_operating_point_with_the_bias_off_twice_fails(command, monkeypatch, capsys):
+    shunts = stage_dead_bias(command, monkeypatch, retry_lands=False)
+    assert startup.main() == 1
+    assert shunts == [False, True]
+    assert "no bias current at xdut.ib_op1, xdut.vbp_dac" in capsys.readouterr().err
