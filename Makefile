@@ -31,14 +31,14 @@ logic: $(VENV)/ready
 	scripts/logic.sh
 
 # MAIN JOB
-sine: $(VENV)/ready $(COSIM)
+sine: $(VENV)/ready $(COSIM) $(LAYOUT)
 	signoff sim $(CONFIG) sine --corner $(CORNER) --out build/sine
 	mkdir -p doc/plots
 	python -m smashadc.sine build/sine/spec/sine/$(CORNER)/codes.txt --corner $(CORNER) \
 	  --plot doc/plots/spectrum_$(CORNER).png
 
 # WHOLE-MODULATOR BENCHES, ONE AT A TIME
-sine-precise: $(VENV)/ready $(COSIM)
+sine-precise: $(VENV)/ready $(COSIM) $(LAYOUT)
 	signoff sim bench/precise.toml sine --corner $(CORNER) --out build/sine_precise_$(CORNER)
 
 # CROSSED CORNERS
@@ -49,16 +49,16 @@ crossed: $(VENV)/ready $(COSIM) $(LAYOUT)
 	signoff sim bench/crossed.toml stb_loop1 cm_loop1 stb_loop2 noise dac_match startup reset_recovery \
 	  --corner $(CORNER) -j 3 --out build/crossed
 
-dc-transfer: $(VENV)/ready $(COSIM)
+dc-transfer: $(VENV)/ready $(COSIM) $(LAYOUT)
 	signoff sim $(CONFIG) dc_transfer --corner $(CORNER) --out build/dc_transfer
 
-dc-zero: $(VENV)/ready $(COSIM)
+dc-zero: $(VENV)/ready $(COSIM) $(LAYOUT)
 	signoff sim $(CONFIG) dc_zero --samples 12 --out build/dc_zero
 
-overload: $(VENV)/ready $(COSIM)
+overload: $(VENV)/ready $(COSIM) $(LAYOUT)
 	signoff sim $(CONFIG) overload --corner $(CORNER) --out build/overload
 
-reset-recovery: $(VENV)/ready $(COSIM)
+reset-recovery: $(VENV)/ready $(COSIM) $(LAYOUT)
 	signoff sim $(CONFIG) reset_recovery --corner $(CORNER) --out build/reset_recovery
 
 # DRAWN FIRST INTEGRATOR

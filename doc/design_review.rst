@@ -178,10 +178,14 @@ built, and the item is on ``signoff/pending``.
      - Loop 2 is less damped at fast_hot: excess noise from 400 kHz to 600 kHz and U2
        peaking at 0.50 V.
      - medium
-     - Left to the corners work, with loop 2's poles from the measured coefficients at
-       each corner.
-     - Not yet. ``sine`` prints U2's peak (stretch row ``u2_swing``) at every corner, and
-       reset_recovery's miss at fast_hot comes from the same loop.
+     - The poles from loop 2's sampled pulse response were 0.72, 0.77 and 0.65 at tt,
+       slow_cold and fast_hot, so damping was not the cause. The Q2 step was 22% above
+       its 150 mV, because ib_q2 gave 1.84 uA. ib_q2 is trimmed to 1.5 uA, and C2, Rz2 and
+       Cz are scaled to keep k2 and a2 in steps, so U2 shrinks in volts by 0.83
+       (``doc/notes/modulator.md``).
+     - ``sine`` (stretch row ``u2_swing``) and ``reset_recovery`` at every corner. The
+       noise rise at fast_hot remains and is on ``signoff/pending``. The model's pole
+       check is not yet built.
    * - D6
      - The slow_cold SQNDR (79.25 dB, HD3 at -79.4 dBc) may be the simulator's step error.
      - medium
