@@ -40,6 +40,19 @@ nothing else on the machine, and ended ``SIGNOFF OPEN`` with 21 of 27 rows passe
 faults caught. Its whole-modulator runs gave the same figures as the run of 3865e89, and
 no transient stopped or was voided. That is 5 minutes over the budget of 75 minutes.
 
+Since 215e985 the whole-modulator runs simulate the extracted loop1, whose C-only netlist
+adds 1,383 wiring capacitors. ``.ci/run`` on a fresh clone of 215e985 with an empty HOME,
+alone on the machine, took 104 minutes 38 seconds (6278 s: 6138 s for the rows, 95 s for
+the two planted faults). Each sine took about 90 CPU minutes for its 2632 clocks, 2.0 s a
+clock while eight runs shared the cores, against 65 to 72 minutes with the schematic loop1.
+The sines ran from minute 1 to minutes 90 to 93, the twelve ``dc_zero`` runs took 12 to 18
+minutes each beside them, and overload and recovery from reset started only when
+``dc_zero`` freed cores, so they ran for about 12 minutes after the sines. No transient
+stopped and none was voided. The run failed on the function rows, which now stand on
+``signoff/pending``, and otherwise only on rows already listed there. The share of the extra cost that the small
+coupling capacitors carry is not measured yet. CI stops at 120 minutes, so this run leaves
+15 minutes on this machine.
+
 Cost of the present circuit
 ---------------------------
 

@@ -25,55 +25,63 @@ is checked against the RTL in the logic bench.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet, and the model is not built)
-and names the run that made it. "CI" means a bench of `signoff/smash.toml` in the
-`signoff run` of `.ci/run` on a fresh clone of commit 545cd27 with an empty HOME (80 minutes
-19 seconds, `SIGNOFF OPEN`, `doc/runtime.rst`). The commits after it add a test and
-documents. Every whole-modulator figure was the same in the earlier run of 3865e89. Noise
-is an estimate from .noise, because ngspice devices are silent in transient.
+The first integrator (loop1) is drawn (`layout/loop1.tcl`), and every whole-modulator run
+simulates its extraction (capacitance only) with the other blocks as schematics. The model
+is not built yet. Each figure names the run that made it. "CI" means a bench of
+`signoff/smash.toml` in the `signoff run` of `.ci/run` on a fresh clone of commit 215e985
+with an empty HOME (104.6 minutes, `doc/runtime.rst`), which failed only on the rows now
+listed on `signoff/pending`. "loop1" means `signoff run signoff/loop1.toml` on the drawn
+core (`SIGNOFF PASS`, commit 215e985). Noise is an estimate from .noise, because ngspice
+devices are silent in transient.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
-| in-band SQNDR of D1+D2, -3 dBFS, 2560 samples | 84.6 dB | 82.8 dB | 89.1 dB | ≥ 74 dB | schematic, CI `sine` |
-| in-band SQNDR of D1 alone, same runs | 33.5 dB | 27.1 dB | 26.1 dB | | schematic, CI `sine` |
-| SFDR, same runs | 84.6 dBc | 83.3 dBc | 90.2 dBc | | schematic, CI `sine` |
-| power, running | 197.8 uW | 180.9 uW | 212.5 uW | ≤ 300 uW at tt | schematic, CI `sine` |
-| peak of U1 and U2 in the sine | 0.52 V, 0.35 V | 0.47 V, 0.33 V | 0.60 V, 0.51 V | 0.6 V, 0.45 V (stretch) | schematic, CI `sine` |
-| running sum of B - A in dem | 2 | 2 | 2 | ≤ 2 (own row) | schematic, CI `sine` |
-| in-band SQNDR of D1+D2 at `reltol=1e-4` | 91.4 dB (clock of d6f2a78) | 75.7 dB (f4f59ff) | | | schematic, make `sine-precise` (see below) |
-| offset at zero input | 0.00% of full scale | 0.00% | 0.00% | ±0.5% | schematic, CI `dc_transfer` |
-| nonlinearity at ±0.25 of full scale | 0.0066% of full scale | 0.0031% | 0.0043% | ≤ 0.3% | schematic, CI `dc_transfer` |
-| gain error | 0.59% | -6.01% | 10.84% | | schematic, CI `dc_transfer` |
-| offset over 12 mismatch samples | -0.27% to +0.34% of full scale | | | ±1.5% | schematic, CI `dc_zero` |
-| first integrator, differential phase margin | 71.5° | 80.0° | 64.5° | ≥ 50° | schematic, CI `stb_loop1` |
-| first op-amp, common-mode phase margin | 68.0° | 72.8° | 63.6° | ≥ 50° | schematic, CI `stb_loop1` |
-| second integrator, differential phase margin | 95.4° | 97.3° | 94.9° | ≥ 50° | schematic, CI `stb_loop2` |
-| second OTA, common-mode phase margin | 83.0° | 85.6° | 80.5° | ≥ 50° | schematic, CI `stb_loop2` |
-| start-up from zero, clock held, bias and common-mode nodes within 5% | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us | schematic, CI `startup` |
-| nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | schematic, CI `startup` |
-| start-up from zero with the clock running | 14.2 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | schematic, CI `startup_clocked` |
-| input-referred noise, 1 Hz to 8 kHz, worst of codes +2 and 0 | 25.1 uVrms | 24.5 uVrms | 25.8 uVrms | ≤ 40 uVrms | schematic, .noise estimate, CI `noise` |
-| share of the DAC bias lines in that noise | 14.1 uVrms | 14.7 uVrms | 13.0 uVrms | budget 9 uVrms | schematic, .noise estimate, CI `noise` |
-| cell A against cell B current, mean ± 3 sigma of 12 samples | -0.54% to +0.44% | | | ±1% | schematic, CI `dac_match` |
-| DAC turn-on against turn-off, from charge | 22 ps | 49 ps | 45 ps | ≤ 100 ps | schematic, CI `dac_match` |
+| in-band SQNDR of D1+D2, -3 dBFS, 2560 samples | 60.1 dB | 56.4 dB | 64.9 dB | ≥ 74 dB (missed) | extracted loop1, CI `sine` |
+| second harmonic, same runs | -60.3 dBc | -56.5 dBc | -66.3 dBc | | extracted loop1, CI `sine` |
+| in-band SQNDR of D1 alone, same runs | 36.5 dB | 27.5 dB | 29.1 dB | | extracted loop1, CI `sine` |
+| in-band SQNDR of D1+D2 with the schematic loop1, before the layout | 88.5 dB | 78.1 dB | 90.7 dB | ≥ 74 dB | schematic, sine bench on 095f730 with the loop-2 scaling of 13ddf66, XMPq2 at 9.5 um (`doc/notes/modulator.md`) |
+| power, running | 197.4 uW | 180.5 uW | 212.2 uW | ≤ 300 uW at tt | extracted loop1, CI `sine` |
+| peak of U1 and U2 in the sine | 0.52 V, 0.30 V | 0.47 V, 0.28 V | 0.59 V, 0.39 V | 0.6 V, 0.45 V (stretch) | extracted loop1, CI `sine` |
+| running sum of B - A in dem | 2 | 2 | 2 | ≤ 2 (own row) | extracted loop1, CI `sine` |
+| offset at zero input | 0.00% of full scale | 0.00% | 0.00% | ±0.5% | extracted loop1, CI `dc_transfer` |
+| nonlinearity at ±0.25 of full scale | 0.095% of full scale | 0.044% | 0.059% | ≤ 0.3% | extracted loop1, CI `dc_transfer` |
+| gain error | 0.23% | -6.38% | 10.60% | | extracted loop1, CI `dc_transfer` |
+| offset over 12 mismatch samples | -0.04% to +0.29% of full scale | | | ±1.5% | extracted loop1, CI `dc_zero` |
+| first integrator, differential phase margin | 67.0° | 75.2° | 60.4° | ≥ 50° | extracted loop1, CI `stb_loop1` and loop1 |
+| first op-amp, common-mode phase margin | 66.9° | 72.1° | 61.7° | ≥ 50° | extracted loop1, CI `stb_loop1` |
+| common-mode input at 8 kHz against the differential U1 it gives | 65.1 dB | 65.9 dB | 64.2 dB | ≥ 60 dB (own row) | extracted loop1, loop1 `cm_loop1` |
+| second integrator, differential phase margin | 96.0° | 97.9° | 95.3° | ≥ 50° | schematic, CI `stb_loop2` |
+| second OTA, common-mode phase margin | 83.3° | 85.8° | 80.9° | ≥ 50° | schematic, CI `stb_loop2` |
+| start-up from zero, clock held, bias and common-mode nodes within 5% | 13.7 us | 13.7 us | 16.1 us | ≤ 20 us | extracted loop1, CI `startup` |
+| nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | extracted loop1, CI `startup` |
+| start-up from zero with the clock running | 13.7 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | extracted loop1, CI `startup_clocked` |
+| input-referred noise, 1 Hz to 8 kHz, worst of codes +2 and 0 | 25.3 uVrms | 24.7 uVrms | 26.0 uVrms | ≤ 40 uVrms | extracted loop1, .noise estimate, CI `noise` |
+| share of the DAC bias lines in that noise | 14.2 uVrms | 14.9 uVrms | 13.1 uVrms | budget 9 uVrms | extracted loop1, .noise estimate, CI `noise` |
+| cell A against cell B current, mean ± 3 sigma of 12 samples | -0.38% to +0.34% | | | ±1% | schematic, CI `dac_match` |
+| DAC turn-on against turn-off, from charge | 20 ps | 38 ps | 64 ps | ≤ 100 ps | schematic, CI `dac_match` |
 | dem against its reference model, RTL and gates | 0 failures | | | 0 | Icarus, CI `logic` |
 | unknown outputs after reset | 0 | | | 0 | Icarus, CI `logic` |
-| co-simulation ports out of the module's order | 0 | | | 0 | CI `logic` |
-| clocks to recover after 100 clocks at 1.2 times full scale | 0 | 0 (no overload reached) | 9 | ≤ 20 (own row) | schematic, CI `overload` |
-| clocks to track after full scale applied through reset | 10 | 8 | 21 | ≤ 20 (own row) | schematic, CI `reset_recovery` |
+| clocks to recover after 100 clocks at 1.2 times full scale | 0 | 0 (no overload reached) | 11 | ≤ 20 (own row) | extracted loop1, CI `overload` |
+| clocks to track after full scale applied through reset | 10 | 8 | 19 | ≤ 20 (own row) | extracted loop1, CI `reset_recovery` |
+| the same at ff, 85 C, bcs passives and 1.08 V | | | 29 | ≤ 20 (own row, missed) | extracted loop1, CI `reset_recovery` |
 
-The slow_cold sine at `reltol=1e-4` ran on commit f4f59ff, before the trims of loop 2 and
-the co-simulation delays, and read 75.7 dB with HD3 at -75.9 dBc, against 79.25 dB under
-the sign-off settings on that commit and 82.8 dB in the CI run. The step error of the
-sign-off settings therefore hides distortion that the circuit has at slow_cold, and the
-margin to 74 dB there is about 1.7 dB, not 9 dB (`doc/runtime.rst`). The source of that
-HD3 is left to the corners work. reset_recovery misses at fast_hot by one clock, because U2
-rails after the release, and stands on `signoff/pending`.
+With the drawn core the sine misses its 74 dB at every corner. The second harmonic sets it,
+and the DC points part by 0.9% between positive and negative inputs, so an asymmetry
+between the legs of the drawn core gives even-order distortion. Its source in the layout is
+not yet found, and both function rows stand on `signoff/pending`. The crossed corners
+(`doc/notes/corners.md`) leave every block working, and miss only recovery from reset at
+ff, 85 C and 1.08 V.
 
-A whole-modulator clock costs about 449 Newton iterations at tt, 1.4 s to 1.5 s of CPU
-while eight runs share the machine, so the sign-off run with its three continuous sines
-takes about 80 minutes on 8 cores, against a budget of 75 (`doc/runtime.rst`). Block figures that no row judges,
-such as the op-amp gain and the quantizer thresholds, are in `doc/notes/`.
+The drawn core is 201 um by 342 um (68,636 um2, 0.069 mm2, against a plan of 0.1 mm2),
+with no DRC violation in the kit's KLayout deck, an LVS match of 137 devices and 16 ports,
+and 2.4 pF of extracted wiring (loop1, `doc/notes/layout.md`).
+
+![loop1 layout](doc/plots/loop1_layout.png)
+
+A whole-modulator clock with the extracted core costs about 2.0 s of CPU while eight runs
+share the machine, so the sign-off run takes about 105 minutes on 8 cores, against a budget
+of 75 (`doc/runtime.rst`). Block figures that no row judges, such as the op-amp gain and
+the quantizer thresholds, are in `doc/notes/`.
 
 ## Ports
 
@@ -90,18 +98,21 @@ such as the op-amp gain and the quantizer thresholds, are in `doc/notes/`.
 ## Commands
 
 The two commands below do all the set-up on a fresh machine of this kind (the kit under
-`$PDK_ROOT`, ngspice, Yosys, Icarus Verilog and `signoff` on the PATH). They create a
-Python environment in `build/venv` from `requirements.txt` and compile the co-simulated
-logic into `build/dem/dem.vvp`.
+`$PDK_ROOT`, ngspice, Yosys, Icarus Verilog, Magic, `$PYTHON_EXE` with the klayout module
+and `signoff` on the PATH). They create a Python environment in `build/venv` from
+`requirements.txt`, compile the co-simulated logic into `build/dem/dem.vvp` and draw the
+first integrator into `build/layout/loop1.gds`.
 
 | command | what it does |
 | --- | --- |
-| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. It takes about 70 minutes (the tt sine of the CI run, beside seven other runs); `CORNER=slow_cold` or `fast_hot` runs another corner |
-| `make test` | pytest of the measurement code, then `signoff run signoff/smash.toml` |
+| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. It takes about 90 minutes (the tt sine of the CI run of 215e985, beside seven other runs); `CORNER=slow_cold` or `fast_hot` runs another corner |
+| `make test` | pytest of the measurement code, then `signoff run signoff/smash.toml` and `signoff run signoff/loop1.toml` |
 
 `make dc-transfer`, `make dc-zero`, `make overload`, `make reset-recovery` and
 `make sine-precise` (the sine at `reltol=1e-4`, `CORNER` as for `make sine`) run the other
-whole-modulator benches one at a time, with the settings of the sign-off run.
+whole-modulator benches one at a time, with the settings of the sign-off run. `make layout`
+draws the core, `make layout-png` renders its plot, and `make crossed` runs the block
+benches at the crossed corners of `bench/crossed.toml`.
 
 ## Sign-off
 
