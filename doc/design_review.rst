@@ -202,3 +202,13 @@ built, and the item is on ``signoff/pending``.
        1.2 fF of 85 fF (``doc/notes/layout.md``).
      - ``cm_rejection`` of ``signoff/loop1.toml`` on the extracted core at every corner
        (at least 60 dB), with a C1 leg one unit short as its planted fault.
+   * - L2
+     - The sine with the extracted loop1 misses 74 dB at every corner on its second
+       harmonic (-56.5 to -66.3 dBc), and the DC points part by 0.9% between positive and
+       negative inputs, while the schematic reads 78 to 91 dB.
+     - high
+     - Not mended. opamp1's internal wiring is not mirrored between its halves
+       (``doc/notes/layout.md``), the suspect for an asymmetric settling of the virtual
+       grounds after each DAC edge.
+     - ``function_typical`` and ``function`` in the sign-off run of ``doc/runtime.rst``.
+       Both are on ``signoff/pending``.
