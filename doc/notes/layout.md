@@ -31,4 +31,4 @@ A C1 leg drawn one unit short (tests/faults/loop1_c1_short.patch) reads 24.3 dB 
 - Latch-up rule LU.a (P+ in NWell more than 20 um from a tap). Fix: every transistor hangs from its row's tap, and a tap column stands beside every PMOS wider than 12 um.
 - The op check of stb_loop1 failed on the first extraction. The fingers shift the threshold (above), and the schematic still had single devices. Fix: the schematic lists the fingers as drawn.
 - cm_rejection read 45.4, 46.3 and 44.5 dB at tt, slow_cold and fast_hot on the first extraction (sp-u1n 97.5 fF against sn-u1p 40.4 fF, inp-sn 2.9 fF with nothing on inn-sp). A first rerouting with the trunks in mirrored order and both C1 legs taken to the channel below read 56.8 to 58.4 dB (sp-vss 57.6 fF against sn-vss 40.3 fF), and moving the C1 row below the resistors read 57.8 to 59.4 dB. Joining the sn leg above the array and the sp leg below it, with both leaving on the array's left, gave 64.2 to 65.9 dB (signoff run of loop1.toml on 3344c63).
-- With the extracted loop1 in the whole modulator, the sine read 60.1, 56.4 and 64.9 dB at tt, slow_cold and fast_hot, with HD2 at -60.3, -56.5 and -66.3 dBc, and the DC points parted by 0.9% between positive and negative inputs (inl 0.095% of full scale at tt), against 88.5 dB at tt with the schematic loop1 (`.ci/run` of 215e985). Even-order distortion needs an asymmetry between the legs, and the schematic has none. The loop nets were mirrored, but opamp1's own wiring was not: in the extracted netlist xop_zp couples 9.0 fF to u1n against 0.3 fF from xop_zn to u1p, xop_xp 3.3 fF to u1n against 0.8 fF from xop_xn to u1p, and xop_ct 5.1 fF to u1p against 0.1 fF to u1n. An asymmetric settling of the virtual grounds after each DAC edge would lose a different charge through Rin on positive and negative pulses, and about 5 fC of 760 fC gives the 0.9%. This is the suspect, not yet shown. A 1280-sample tt sine at 3.2 kHz on 215e985, run outside CI, read HD2 at -60.9 dBc with the extracted loop1 and -98.1 dBc with the schematic loop1 of the same commit, so the cause lies in the layout and not in the fingered schematic. Not mended yet. The same pair of runs cost 1.7 s a clock each, so the extra cost also comes from the segmented schematic (52 rppd where there were 4, each with internal nodes), not only from the wiring capacitors.
+- With the extracted loop1 in the whole modulator, the sine read 60.1, 56.4 and 64.9 dB at tt, slow_cold and fast_hot, with HD2 at -60.3, -56.5 and -66.3 dBc, and the DC points parted by 0.9% between positive and negative inputs (inl 0.095% of full scale at tt), against 88.5 dB at tt with the schematic loop1 (`.ci/run` of 215e985). Even-order distortion needs an asymmetry between the legs, and the schematic has none. The loop nets were mirrored, but opamp1's own wiring was not: in the extracted netlist xop_zp couples 9.0 fF to u1n against 0.3 fF from xop_zn to u1p, xop_xp 3.3 fF to u1n against 0.8 fF from xop_xn to u1p, and xop_ct 5.1 fF to u1p against 0.1 fF to u1n. An asymmetric settling of the virtual grounds after each DAC edge would lose a different charge through Rin on positive and negative pulses, and about 5 fC of 760 fC gives the 0.9%. This is the suspect, not yet shown. A likely route for it is in layout/loop1.tcl: the Cc and Cs arrays share the routine of C1, which joins one leg above its array and the other below, so xop_zp and xop_zn run past different neighbours in their channels. A 1280-sample tt sine at 3.2 kHz on 215e985, run outside CI, read HD2 at -60.9 dBc with the extracted loop1 and -98.1 dBc with the schematic loop1 of the same commit, so the cause lies in the layout and not in the fingered schematic. Not mended yet. The same pair of runs cost 1.7 s a clock each, so the extra cost also comes from the segmented schematic (52 rppd where there were 4, each with internal nodes), not only from the wiring capacitors.
