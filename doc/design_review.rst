@@ -199,16 +199,16 @@ built, and the item is on ``signoff/pending``.
        across one C1 and not the other, which turns a common-mode input into signal.
      - medium
      - The legs are routed as mirrors, so the capacitance across each C1 agrees within
-       1.2 fF of 85 fF (``doc/notes/layout.md``).
+       1.5 fF of 86 fF (``doc/notes/layout.md``).
      - ``cm_rejection`` of ``signoff/loop1.toml`` on the extracted core at every corner
        (at least 60 dB), with a C1 leg one unit short as its planted fault.
    * - L2
-     - The sine with the extracted loop1 misses 74 dB at every corner on its second
-       harmonic (-56.5 to -66.3 dBc), and the DC points part by 0.9% between positive and
-       negative inputs, while the schematic reads 78 to 91 dB.
+     - A logic edge coupled into the DAC elements' drains, or a +1 logic net beside a -1
+       net, gives +1 and -1 pulses different charge, and so second-harmonic distortion.
+       The first drawn core read HD2 at -56.5 to -66.3 dBc in the sine for this reason.
      - high
-     - Not mended. opamp1's internal wiring is not mirrored between its halves
-       (``doc/notes/layout.md``), the suspect for an asymmetric settling of the virtual
-       grounds after each DAC edge.
-     - ``function_typical`` and ``function`` in the sign-off run of ``doc/runtime.rst``.
-       Both are on ``signoff/pending``.
+     - The DAC switches have a row of their own, their drains are routed between static
+       lines, and the +1 and -1 logic nets lie on either side of the zero-state nets
+       (``doc/notes/layout.md``).
+     - ``pulse_symmetry`` of ``signoff/loop1.toml`` (at most 0.2% of a step per pair)
+       at every corner, and ``function_typical`` and ``function`` in the sign-off run.

@@ -288,14 +288,11 @@ proc build_rows {} {
     }
     finish_row
 
-    # DAC switches and logic NMOS, then the PMOS switches in wells on pd
+    # DAC logic NMOS
     start_row
     group n vss {
         foreach cell {a b} {
             set p x${cell}_
-            mos sg13_lv_nmos ${p}snp 1 0.13 sp ${p}h ${p}nd
-            mos sg13_lv_nmos ${p}snn 1 0.13 sn ${p}l ${p}nd
-            mos sg13_lv_nmos ${p}snz 1 0.13 vcm ${p}z ${p}nd
             mos sg13_lv_nmos ${p}ihn 0.5 0.13 ${p}hn ${cell}_hi vss
             mos sg13_lv_nmos ${p}iln 0.5 0.13 ${p}ln ${cell}_lo vss
             mos sg13_lv_nmos ${p}nza 0.5 0.13 ${p}z ${cell}_hi vss
@@ -305,6 +302,22 @@ proc build_rows {} {
             mos sg13_lv_nmos ${p}izn 1.5 0.13 ${p}zb ${p}z vss
             mos sg13_lv_nmos ${p}ihpn 0.5 0.13 ${p}hb ${p}h vss
             mos sg13_lv_nmos ${p}ilpn 0.5 0.13 ${p}lb ${p}l vss
+        }
+    }
+    finish_row
+
+    # DAC switches, NMOS, then the PMOS in wells on pd
+    # A row of their own: the channel above them carries nd, pd, sp, sn and vcm only, so no
+    # logic net runs beside nd or pd. A logic edge that couples into nd or pd lands on sp or
+    # sn by the code's sign, and an h-side coupling unequal to its l-side mirror parts the
+    # charge of +1 and -1 pulses (doc/notes/layout.md).
+    start_row
+    group n vss {
+        foreach cell {a b} {
+            set p x${cell}_
+            mos sg13_lv_nmos ${p}snp 1 0.13 sp ${p}h ${p}nd
+            mos sg13_lv_nmos ${p}snn 1 0.13 sn ${p}l ${p}nd
+            mos sg13_lv_nmos ${p}snz 1 0.13 vcm ${p}z ${p}nd
         }
     }
     foreach cell {a b} {
@@ -329,10 +342,13 @@ proc build_rows {} {
     # Resistors and the opamp capacitors
     start_row
     resistors rin 0.5 29.28 6 {{inp sp} {inn sn}}
+    # Rzn is drawn upside down and the Cc column joined above is the n side's, so that each
+    # of xop_xp, xop_xn, xop_zp and xop_zn lies in one channel, with the p side's nets below
+    # the row and the n side's above it in mirrored places.
     single_resistor xop_rzp 1 15 xop_xp xop_zp
-    single_resistor xop_rzn 1 15 xop_xn xop_zn
+    single_resistor xop_rzn 1 15 xop_zn xop_xn
     resistors rs 0.5 58.74 20 {{u1p xop_cms} {u1n xop_cms}}
-    capacitors cc 15.77 4 PN {xop_zp xop_zn u1p u1n}
+    capacitors cc 15.77 4 PN {xop_zn xop_zp u1n u1p}
     capacitors cs 11.5 1 PN {u1p u1n xop_cms xop_cms}
     finish_row
 }
@@ -358,10 +374,18 @@ foreach net [lsort [array names netrows]] {
     }
 }
 
-# The loop's nets are mirrored between the supply trunks. Tracks keep the trunk order, so
-# the two legs have mirrored neighbours on the spine and in every channel.
-set mirrored {vss u1n sp inp inn sn u1p vdd}
-set trunknets [concat [lsearch -all -inline -not -regexp $trunknets "^([join $mirrored |])\$"] $mirrored]
+# The loop's nets and opamp1's are mirrored between the supply trunks, with the CMFB sense
+# between the legs. Tracks keep the trunk order, so the two legs have mirrored neighbours on
+# the spine and in every channel. The DAC elements' nd and pd come first, between static
+# lines, so that no logic trunk or track runs beside them or crosses them. The DAC logic
+# follows with every net of the +1 path on one side of the zero-state nets and every net of
+# the -1 path on the other: a +1 net beside a -1 net moves one edge and not its mirror, and
+# so parts the charge of +1 and -1 pulses (doc/notes/layout.md).
+set quiet {xa_nd xa_pd vbn xb_nd xb_pd vbp xop_cmc xop_cmd vcm bias clear clear_n}
+set logic {xb_hb xb_h xb_hn b_hi xa_hb xa_h xa_hn a_hi xa_z xa_zb xb_z xb_zb a_lo xa_ln xa_l xa_lb b_lo xb_ln xb_l xb_lb}
+set mirrored {vss xop_zn xop_xn u1n sp inp xop_cms inn sn u1p xop_xp xop_zp vdd}
+set pattern "^([join [concat $quiet $logic $mirrored] |])\$"
+set trunknets [concat $quiet [lsearch -all -inline -not -regexp $trunknets $pattern] $logic $mirrored]
 set spinewidth [expr {([llength $trunknets] + 1) * $pitch + 1.0}]
 array set trunkx {}
 set i 0
