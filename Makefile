@@ -10,7 +10,7 @@ LAYOUT := build/layout/loop1.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sine sine-precise dc-transfer dc-zero overload reset-recovery cosim test pytest signoff logic probe-copies layout layout-png crossed clean
+.PHONY: all sine sine-precise dc-transfer dc-zero overload reset-recovery cosim test pytest signoff logic flow probe-copies layout layout-png crossed clean
 
 all: sine
 
@@ -29,6 +29,10 @@ cosim: $(COSIM)
 
 logic: $(VENV)/ready
 	scripts/logic.sh
+
+# PLACE AND ROUTE OF THE LOGIC
+flow:
+	flow/run.sh
 
 # MAIN JOB
 sine: $(VENV)/ready $(COSIM) $(LAYOUT)

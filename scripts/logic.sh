@@ -14,31 +14,44 @@ for tool in yosys iverilog vvp python3; do
 done
 
 # SYNTHESIS
-scripts/synth_dem.sh "$OUT" || { echo "logic.sh: synthesis failed" >&2; exit 2; }
+scripts/synth_dem.sh "$OUT" || { echo "logic.sh: synthesis of dem failed" >&2; exit 2; }
+scripts/synth_smash_out.sh "$OUT" || { echo "logic.sh: synthesis of smash_out failed" >&2; exit 2; }
 
 # COMPILE
 # The kit's models make Icarus print "sorry" for ifnone timing paths, which it
 # ignores, so the compiler output goes to a log and only its status is used.
-iverilog -g2012 -o "$OUT/rtl.vvp" tests/logic/dem_tb.sv rtl/dem.sv \
-    >"$OUT/rtl_compile.log" 2>&1 || { cat "$OUT/rtl_compile.log" >&2; exit 2; }
-iverilog -g2012 -o "$OUT/gates.vvp" tests/logic/dem_tb.sv "$OUT/dem_gates.v" \
-    "$MODELS/sg13g2_stdcell.v" "$MODELS/sg13g2_udp.v" \
-    >"$OUT/gates_compile.log" 2>&1 || { grep -v "^.*: sorry: ifnone" "$OUT/gates_compile.log" >&2; exit 2; }
+for block in dem smash_out; do
+    iverilog -g2012 -o "$OUT/${block}_rtl.vvp" "tests/logic/${block}_tb.sv" "rtl/$block.sv" \
+        >"$OUT/${block}_rtl_compile.log" 2>&1 || { cat "$OUT/${block}_rtl_compile.log" >&2; exit 2; }
+    iverilog -g2012 -o "$OUT/${block}_gates.vvp" "tests/logic/${block}_tb.sv" "$OUT/${block}_gates.v" \
+        "$MODELS/sg13g2_stdcell.v" "$MODELS/sg13g2_udp.v" \
+        >"$OUT/${block}_gates_compile.log" 2>&1 ||
+        { grep -v "^.*: sorry: ifnone" "$OUT/${block}_gates_compile.log" >&2; exit 2; }
+done
 
 # SIMULATION
 failures=0
 unknowns=0
-for netlist in rtl gates; do
-    vvp -n "$OUT/$netlist.vvp" >"$OUT/$netlist.log" 2>&1 || { tail "$OUT/$netlist.log" >&2; exit 2; }
-    count=$(sed -n 's/^dem_tb: failures = \([0-9][0-9]*\)$/\1/p' "$OUT/$netlist.log")
-    unknown=$(sed -n 's/^dem_tb: reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$OUT/$netlist.log")
-    if [ -z "$count" ] || [ -z "$unknown" ]; then
-        echo "logic.sh: the $netlist run printed no result" >&2
-        exit 2
-    fi
-    grep "^dem_tb: [0-9]" "$OUT/$netlist.log" | sed "s/^/$netlist: /" || true
-    failures=$((failures + count))
-    unknowns=$((unknowns + unknown))
+for block in dem smash_out; do
+    block_failures=0
+    block_unknowns=0
+    for netlist in rtl gates; do
+        run=${block}_$netlist
+        vvp -n "$OUT/$run.vvp" >"$OUT/$run.log" 2>&1 || { tail "$OUT/$run.log" >&2; exit 2; }
+        count=$(sed -n "s/^${block}_tb: failures = \([0-9][0-9]*\)\$/\1/p" "$OUT/$run.log")
+        unknown=$(sed -n "s/^${block}_tb: reset_unknowns = \([0-9][0-9]*\)\$/\1/p" "$OUT/$run.log")
+        if [ -z "$count" ] || [ -z "$unknown" ]; then
+            echo "logic.sh: the $run run printed no result" >&2
+            exit 2
+        fi
+        grep "^${block}_tb: [0-9]" "$OUT/$run.log" | sed "s/^/$netlist: /" || true
+        block_failures=$((block_failures + count))
+        block_unknowns=$((block_unknowns + unknown))
+    done
+    echo "${block}_failures = $block_failures"
+    echo "${block}_reset_unknowns = $block_unknowns"
+    failures=$((failures + block_failures))
+    unknowns=$((unknowns + block_unknowns))
 done
 
 # CO-SIMULATION PORTS
