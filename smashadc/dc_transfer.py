@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import codes, dc, runs
+from . import blocks, codes, dc, model, runs
 
 FULL_SCALE_V = 0.5  # differential input at full scale
 
@@ -22,6 +22,22 @@ CHECK_CURRENT = 18.75e-6
 def check_pulse(start):
     """Bench lines of the response-check pulse, from clock start."""
     return [f"Icheck inn inp PULSE(0 {CHECK_CURRENT:g} {start * runs.TS:.8g} 1n 1n {CHECK_CYCLES * runs.TS:.8g} 1)"]
+
+
+def model_agreement(means, parameters):
+    """The model's weighted means at the same points, and the largest difference in percent of full scale."""
+    predicted = model.dc_means(parameters, sorted(means))
+    error = max(abs(predicted[fraction] - mean) for fraction, mean in means.items())
+    return predicted, 100 * error / dc.FULL_SCALE
+
+
+def model_part(folder, means):
+    """Model means with this corner's block parameters; an error message in place of them if that fails."""
+    try:
+        parameters = model.write_parameters(blocks.measure(folder / "model", jobs=1), folder / "model_parameters.json")
+        return model_agreement(means, parameters)
+    except (blocks.BlockError, runs.RunError, model.ParameterError) as error:
+        return str(error)
 
 
 def main(argv=None):
@@ -60,6 +76,16 @@ def main(argv=None):
         return 0
     for name, value in dc.transfer(means).items():
         print(f"{name} = {value:.4f}")
+
+    # MODEL AGREEMENT
+    result = model_part(folder, means)
+    if isinstance(result, str):
+        print(f"error: the model gave no DC means: {result}", file=sys.stderr)
+        return 1
+    predicted, error = result
+    for fraction, mean in predicted.items():
+        print(f"model_mean_point{dc.POINTS.index(fraction)} = {mean:.6f}")
+    print(f"model_error_pct_fs = {error:.4f}")
     return 0
 
 

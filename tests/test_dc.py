@@ -3,10 +3,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from smashadc import dc, dc_transfer, runs
+import json
+
+from smashadc import blocks, dc, dc_transfer, model, runs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
+MODEL_CASE = CASES / "model_parameters_tt.json"  # block parameters of a tt run of the model bench
 RECORD = runs.RESET_CYCLES + 1 + dc.SETTLE + dc.LENGTH
 
 
@@ -143,6 +146,7 @@ def command(tmp_path, monkeypatch):
 
     monkeypatch.setattr(runs, "deck", deck)
     monkeypatch.setattr(runs, "run_all", run_all)
+    monkeypatch.setattr(blocks, "measure", lambda folder, jobs: json.loads(MODEL_CASE.read_text()))
     return means, logs
 
 
@@ -160,6 +164,29 @@ def test_command_reads_offset_gain_and_nonlinearity(command, capsys):
     assert found["gain_error_pct"] == pytest.approx(-5.0, abs=0.1)
     assert found["inl_pct_fs"] == pytest.approx(0.2, abs=0.04)
     assert found["mean_point0"] == pytest.approx(-0.5 * 0.95 * 1.6 - 0.008, abs=1e-3)
+
+
+def test_command_compares_the_model(command, capsys):
+    means, _ = command
+    means.update(ideal(gain=0.95, offset=-0.008))
+    assert dc_transfer.main([]) == 0
+    found = figures(capsys.readouterr().out)
+    predicted = model.dc_means(model.read_parameters(MODEL_CASE))
+    # The transistor streams miss the ideal means by at most a few 1e-3 codes.
+    worst = max(abs(predicted[fraction] - found[f"mean_point{index}"]) for index, fraction in enumerate(dc.POINTS))
+    assert found["model_error_pct_fs"] == pytest.approx(100 * worst / dc.FULL_SCALE, abs=1e-3)
+    assert found["model_error_pct_fs"] == pytest.approx(100 * (0.8 * 0.05 + 0.006 + 0.008) / 1.6, abs=0.1)
+
+
+def test_command_fails_when_the_model_fails(command, monkeypatch, capsys):
+    def broken(folder, jobs):
+        raise blocks.BlockError("the noise bench failed its operating-point check")
+
+    monkeypatch.setattr(blocks, "measure", broken)
+    assert dc_transfer.main([]) == 1
+    output = capsys.readouterr()
+    assert "offset_pct_fs" in output.out and "model_error_pct_fs" not in output.out
+    assert "operating-point" in output.err
 
 
 def test_command_with_one_point_gives_the_offset_alone(command, capsys):
