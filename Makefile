@@ -10,7 +10,7 @@ LAYOUT := build/layout/loop1.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all sine sine-precise dc-transfer dc-zero overload reset-recovery cosim test pytest signoff logic flow probe-copies layout layout-png crossed clean
+.PHONY: all sine sine-precise dc-transfer dc-zero overload reset-recovery cosim test pytest signoff logic flow probe-copies layout layout-png crossed plots-model plots-dc clean
 
 all: sine
 
@@ -81,6 +81,27 @@ layout-png: $(LAYOUT)
 # GENERATED PROBE COPIES OF THE STABILITY BENCHES
 probe-copies:
 	python3 scripts/probe_copies.py
+
+# PLOTS FROM A SIGN-OFF RUN
+# RUN is the spec folder of a sign-off run, with a folder for each bench and corner.
+RUN ?= build/signoff/smash/spec
+PLOTS ?= doc/plots
+
+plots-model: $(VENV)/ready
+	mkdir -p $(PLOTS)
+	@folders=$$(ls -d $(RUN)/model/*/ 2>/dev/null); \
+	test -n "$$folders" || { echo "no model runs in $(RUN)/model" >&2; exit 1; }; \
+	for folder in $$folders; do \
+	  corner=$$(basename $$folder); \
+	  echo "model at $$corner"; \
+	  python -m smashadc.model --parameters $$folder/model_parameters.json \
+	    --plot $(PLOTS)/model_sndr_$$corner.png || exit 1; \
+	done
+
+plots-dc: $(VENV)/ready
+	mkdir -p $(PLOTS)
+	python scripts/plot_dc.py $(RUN)/dc_transfer/*/ $(PLOTS)/dc_transfer.png
+
 
 # TESTS
 pytest: $(VENV)/ready

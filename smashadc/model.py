@@ -6,6 +6,7 @@ import math
 import os
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -296,8 +297,47 @@ def model_figures(p, record=RECORD):
         "dr_db": small["sndr_db"] - SMALL_LEVEL_DBFS,
         "u1_peak_v": max(figures["u1_peak_v"] for figures in sweep.values()),
         "u2_peak_v": max(figures["u2_peak_v"] for figures in sweep.values()),
-        **{f"sndr_{'m' if level < 0 else 'p'}{abs(level)}_db": figures["sndr_db"] for level, figures in sweep.items()},
+        **{level_name(level): figures["sndr_db"] for level, figures in sweep.items()},
     }
+
+
+def level_name(level):
+    return f"sndr_{'m' if level < 0 else 'p'}{abs(level)}_db"
+
+
+# LEVEL SWEEP PLOT
+def sndr_limit():
+    limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "smash.limits.toml").read_text())
+    return next(spec["min"] for spec in limits["spec"] if spec["name"] == "model_sndr")
+
+
+def plot(figures, parameters, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # The small tone of the dynamic range extends the sweep down to the noise floor.
+    levels = [SMALL_LEVEL_DBFS, *LEVELS_DBFS]
+    sndr = [figures["dr_db"] + SMALL_LEVEL_DBFS, *(figures[level_name(level)] for level in LEVELS_DBFS)]
+    limit = sndr_limit()
+    corner = f"corner {parameters['corner']}" if "corner" in parameters else "corner not given"
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.plot(levels, sndr, marker="o", markersize=3, linewidth=0.8,
+              label=f"model, {tone_frequency() / 1e3:.2f} kHz tone")
+    axes.axhline(limit, color="red", linestyle="--", linewidth=0.8, label=f"limit {limit:g} dB")
+    axes.plot([figures["sndr_peak_level_dbfs"]], [figures["sndr_peak_db"]], marker="o", color="black", markersize=4,
+              linestyle="none", label=f"peak {figures['sndr_peak_db']:.1f} dB at {figures['sndr_peak_level_dbfs']:g} dBFS")
+    axes.set_xlabel("input level (dBFS)")
+    axes.set_ylabel("SNDR in 8 kHz (dB)")
+    axes.set_title(f"Model SNDR against input level, {corner}")
+    axes.set_xlim(SMALL_LEVEL_DBFS - 2, 2)
+    axes.set_ylim(min(0, min(sndr) - 5), max(100, max(sndr) + 5))
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def main(argv=None):
@@ -305,6 +345,7 @@ def main(argv=None):
     parser.add_argument("--parameters", help="run the model on this parameter file instead of the block benches")
     parser.add_argument("--record", type=int, default=RECORD)
     parser.add_argument("--jobs", type=int, default=3, help="block bench runs at a time")
+    parser.add_argument("--plot", help="write SNDR against input level to this PNG")
     args = parser.parse_args(argv)
     started = time.time()
     try:
@@ -323,6 +364,8 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
+    if args.plot:
+        plot(figures, parameters, args.plot)
     print(f"model took {time.time() - started:.0f} s")
     return 0
 
