@@ -98,10 +98,11 @@ the quantizer thresholds, are in `doc/notes/`.
 ## Commands
 
 The two commands below do all the set-up on a fresh machine of this kind (the kit under
-`$PDK_ROOT`, ngspice, Yosys, Icarus Verilog, Magic, `$PYTHON_EXE` with the klayout module
-and `signoff` on the PATH). They create a Python environment in `build/venv` from
-`requirements.txt`, compile the co-simulated logic into `build/dem/dem.vvp` and draw the
-first integrator into `build/layout/loop1.gds`.
+`$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, ngspice, Yosys, Icarus Verilog,
+Magic, OpenROAD, KLayout, `$PYTHON_EXE` with the klayout module and `signoff` on the PATH).
+They create a Python environment in `build/venv` from `requirements.txt`, compile the
+co-simulated logic into `build/dem/dem.vvp` and draw the first integrator into
+`build/layout/loop1.gds`.
 
 | command | what it does |
 | --- | --- |
@@ -112,7 +113,10 @@ first integrator into `build/layout/loop1.gds`.
 `make sine-precise` (the sine at `reltol=1e-4`, `CORNER` as for `make sine`) run the other
 whole-modulator benches one at a time, with the settings of the sign-off run. `make layout`
 draws the core, `make layout-png` renders its plot, and `make crossed` runs the block
-benches at the crossed corners of `bench/crossed.toml`.
+benches at the crossed corners of `bench/crossed.toml`. `make logic` runs the logic bench
+of dem and smash_out, and `make flow` takes them through the OpenROAD flow
+(`flow/run.sh`). `make plots-model` and `make plots-dc` draw the model and DC plots of
+`doc/plots` from the folders of a sign-off run.
 
 ## Sign-off
 

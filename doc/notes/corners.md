@@ -23,7 +23,7 @@ stb_loop1, cm_loop1, noise and dac_match ran on 02998dd, the others on b014fa8, 
 | noise, input_uvrms (40) | 25.3 | 25.7 | 22.2 | 28.4 | 25.2 | 25.3 |
 | dac_match, edge_ps (100) | 8.6 | 24.3 | 37.6 | 63.9 | 14.5 | 25.9 |
 | dac_match, NMOS / PMOS element (uA) | 1.582 / 1.570 | 1.492 / 1.505 | 1.529 / 1.539 | 1.529 / 1.530 | 1.548 / 1.550 | 1.553 / 1.544 |
-| startup, settle_us (20) and wrong nodes (0) | 13.2, 0 | 16.1, 0 | 12.7, 0 | 16.1, 0 | 13.7, 0 | 13.7, 0 |
+| startup, us until the bias-block outputs and integrator common modes are within 5% (20), with loop 2's DAC bias lines settling later, and wrong nodes (0) | 13.2, 0 | 16.1, 0 | 12.7, 0 | 16.1, 0 | 13.7, 0 | 13.7, 0 |
 | reset_recovery, clocks (20) | 0 | 29 | 8 | 0 | 10 | 10 |
 
 Every block works at every crossing, and one row misses. reset_recovery at fast_hot_lv reads 29 clocks. Full scale takes 1.81 of the 2 DAC units there, because rppd is 10% low and the DAC elements run 4% under their tt current at 1.08 V. After the release U1 overshoots to 0.66 V and unwinds at only 0.19 units a clock, so it stays above two Q1 steps for 13 clocks while loop 2 integrates the excess and U2 rails at 0.98 V. The first run of this crossing, on 095f730 before the layout and the loop-2 scaling, read 22 clocks by the same mechanism. The case is kept as the row `reset_recovery_low_supply` of `signoff/smash.toml` (fast_hot at 1.08 V) and stands on `signoff/pending`.
