@@ -21,8 +21,8 @@ built, and the item is on ``signoff/pending``.
        10% low and the input current exceeds the DAC range.
      - high
      - DAC range is 1.25 times full scale (code 1.6 at full scale, Iu = 1.56 uA, C1 = 7.6 pF).
-     - ``overload`` (own row ``overload_recovery``) at every corner. ``dc_transfer`` at
-       fast_hot is a make target, and the model's level sweep is not yet built.
+     - ``overload`` (own row ``overload_recovery``), ``dc_transfer`` and the model's level
+       sweep from -20 dBFS to 0 dBFS (``model``), each at every corner.
    * - R2
      - Mismatch between the two first-loop DAC cells adds the clipped part of the signal
        unshaped, which gives harmonics above about -4 dBFS.
@@ -30,16 +30,18 @@ built, and the item is on ``signoff/pending``.
      - ``dem`` assigns D1 and D2 to cells A and B with first-order mismatch shaping.
      - ``logic`` (Icarus bench of ``rtl/dem.sv`` and its gate netlist: assignment rule,
        A + B = D1 + D2, running sum within +-2), ``dac_match`` (own row ``dac_mismatch``
-       over 12 fixed-seed samples). The model's SNDR against mismatch is not yet built.
+       over 12 fixed-seed samples), and ``model`` at every corner. The model takes the
+       measured cell ratio plus three sigma of the kit's Pelgrom figures, not dac_match's
+       samples, and is not run at 3% (``model_dac_mismatch`` on ``signoff/pending``).
    * - R3
      - Loop 2 with a2 = 1 sits on its stability boundary, and a pole leaves the unit circle
        at slow_cold.
      - medium
      - a2 = 0.75 (Rz2 * C2 = 1.5 Ts). The Q2 threshold ladder carries a copy of the bias
        current through rppd, so a2 holds over resistor corners (second review, case 1).
-     - ``sine`` prints U2's peak against three Q2 steps (stretch row ``u2_swing``). The
-       pole check from measured Rz2, C2, I2, threshold spacing and comparator offset
-       belongs to the model, which is not yet built.
+     - ``sine`` prints U2's peak against three Q2 steps (stretch row ``u2_swing``).
+       ``model`` computes loop 2's poles from the sampled loop-2 pulse response and the
+       Q2 threshold of each corner, and fails above 0.8.
    * - R4
      - Small-signal benches have no DC operating point, because C1 and C2 are open at DC.
      - high
@@ -70,24 +72,25 @@ built, and the item is on ``signoff/pending``.
      - medium
      - Each DAC cell drives its hi, lo and zero switches through equal gate depths, so
        turn-on and turn-off match within 0.1 ns.
-     - ``dac_match`` (own row ``dac_edges``) at every corner. The model's use of the
-       charge error is not yet built.
+     - ``dac_match`` (own row ``dac_edges``) at every corner, and ``model``, which takes
+       dac_match's charge error of a pulse at the same corner.
    * - R8
      - The CI run did not close on the plan's count of whole-modulator runs.
      - high
      - Offset takes dc_transfer's zero point, power comes from the typical sine run and the
        mismatch run has 12 samples.
      - The cost of a whole-modulator clock and its profile are in ``doc/runtime.rst``. At
-       about 1.5 s a clock against the plan's 0.4 s the sign-off run with the sines and
-       the 12 mismatch runs takes longer than its budget (see C3 and D2).
+       0.9 s to 2.0 s a clock against the plan's 0.4 s, depending on the host, the
+       sign-off run with the sines and the 12 mismatch runs takes 47 to 105 minutes
+       against its budget of 75 (see C3 and D2).
    * - S1
      - The quantizer ladder divided vdd, so at slow_cold the Q2 spacing fell against a fixed
        I2 while Rz2 and C2 rose, and loop 2 approached a pole at -1.
      - medium
      - Each quantizer takes a copy of the bias current (``iref``) through rppd, so its
        thresholds track Rz2 and I2.
-     - ``stb_loop2`` and the loop-2 transient of the design notes. The model's pole check
-       with measured threshold spacing and comparator offset is not yet built.
+     - ``stb_loop2``, the loop-2 transient of the design notes, and the pole check of
+       ``model`` with the measured Q2 threshold at every corner.
    * - S2
      - The start-up row passed when a node settled in a wrong state, because it measured
        only the time to reach each node's own final value.
@@ -117,7 +120,8 @@ built, and the item is on ``signoff/pending``.
      - high
      - Bring the cost of a clock to 1 s or less from its measured profile. Not reached
        with the sign-off settings, which are the only ones with no stop: the clock costs
-       1.4 s to 1.5 s while eight runs share the cores (see D2).
+       1.4 s to 1.5 s while eight runs share the cores on the host of those runs (see D2),
+       and 0.9 s on the AMD EPYC host of the CI run of f3ec8da.
      - ``doc/runtime.rst``: the cost per clock, its profile and the time of a clean CI run.
    * - C4
      - If the co-simulation fails to load, every code stays at zero and the DC rows read a
@@ -184,16 +188,17 @@ built, and the item is on ``signoff/pending``.
        Cz are scaled to keep k2 and a2 in steps, so U2 shrinks in volts by 0.83
        (``doc/notes/modulator.md``).
      - ``sine`` (stretch row ``u2_swing``) and ``reset_recovery`` at every corner. The
-       noise rise at fast_hot remains and is on ``signoff/pending``. The model's pole
-       check is not yet built.
+       noise rise at fast_hot remains and is on ``signoff/pending``. ``model`` checks loop
+       2's poles at every corner.
    * - D6
      - The slow_cold SQNDR (79.25 dB, HD3 at -79.4 dBc) may be the simulator's step error.
      - medium
      - Run the slow_cold sine at ``reltol=1e-4`` and find the source if the circuit's own.
-       It read 75.7 dB with HD3 at -75.9 dBc, so the distortion is the circuit's and the
-       margin is about 1.7 dB. Finding its source is left to the corners work.
-     - ``make sine-precise CORNER=slow_cold`` on f4f59ff (``doc/runtime.rst``). Not yet
-       mended.
+       It read 75.7 dB with HD3 at -75.9 dBc on f4f59ff, and 78.5 dB with HD2 at -81.9 dBc
+       and HD3 at -81.3 dBc on 36dd667 with the extracted loop1, so the distortion is the
+       circuit's. Its source is not found.
+     - ``make sine-precise CORNER=slow_cold`` on f4f59ff (``doc/runtime.rst``), and on
+       36dd667 as reported in the fourth review of the architecture (E7). Not yet mended.
    * - L1
      - Routing that differs between the two legs of the drawn loop1 puts wiring capacitance
        across one C1 and not the other, which turns a common-mode input into signal.

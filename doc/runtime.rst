@@ -50,8 +50,21 @@ minutes each beside them, and overload and recovery from reset started only when
 ``dc_zero`` freed cores, so they ran for about 12 minutes after the sines. No transient
 stopped and none was voided. The run failed on the function rows, which now stand on
 ``signoff/pending``, and otherwise only on rows already listed there. The share of the extra cost that the small
-coupling capacitors carry is not measured yet. CI stops at 120 minutes, so this run leaves
-15 minutes on this machine.
+coupling capacitors carry is not measured yet. CI stops at 120 minutes, so this run left
+15 minutes on that host.
+
+The hosts differ by more than two times, so the time of a run is given with its host.
+``.ci/run`` on a fresh clone of commit f3ec8da with an empty HOME, alone on an 8-core AMD
+EPYC host (``lscpu``: family 25, model 1, under KVM), took 47 minutes 22 seconds (2842 s:
+2592 s for the rows of ``signoff/smash.toml``, 173 s for its four planted faults, the rest
+for the set-up, pytest and ``signoff/loop1.toml``). The three sines ran from minute 1 to
+minutes 37 to 40, 136.5 accepted timepoints a clock, about 0.9 s a clock while eight runs
+shared the cores. The five ``dc_transfer`` points of a corner took 35 to 37 minutes one after
+another, and each ``dc_zero`` run 6 to 8 minutes. No transient stopped and none was voided.
+The circuit of that commit is the one of 36dd667, whose landing CI took 101.9 minutes
+(6111 s) on a host whose CPU model is not recorded here, and whose CI in the fourth review
+of the architecture took 42 minutes 52 seconds on an AMD EPYC host. The timepoints and
+iterations of a clock are the figures to compare between hosts.
 
 Cost of the present circuit
 ---------------------------

@@ -27,61 +27,76 @@ is checked against the RTL in the logic bench.
 
 The first integrator (loop1) is drawn (`layout/loop1.tcl`), and every whole-modulator run
 simulates its extraction (capacitance only) with the other blocks as schematics. The model
-is not built yet. Each figure names the run that made it. "CI" means a bench of
-`signoff/smash.toml` in the `signoff run` of `.ci/run` on a fresh clone of commit 215e985
-with an empty HOME (104.6 minutes, `doc/runtime.rst`), which failed only on the rows now
-listed on `signoff/pending`. "loop1" means `signoff run signoff/loop1.toml` on the drawn
-core (`SIGNOFF PASS`, commit 215e985). Noise is an estimate from .noise, because ngspice
-devices are silent in transient.
+takes its parameters from block benches at each corner, which include the extracted loop1.
+Every figure below comes from one run, the `.ci/run` of commit f3ec8da on a fresh clone
+with an empty HOME, which took 47 minutes 22 seconds on an 8-core AMD EPYC host
+(`doc/runtime.rst`). "CI" names a bench of `signoff run signoff/smash.toml` in that run,
+and "loop1" one of `signoff run signoff/loop1.toml`. signoff prints "met on the schematic"
+for every row of `signoff/smash.toml`, also where the bench simulated the extracted loop1,
+so the last column says what each bench simulated. Noise is an estimate from .noise,
+because ngspice devices are silent in transient.
 
 | figure | tt | slow_cold | fast_hot | limit | source |
 | --- | --- | --- | --- | --- | --- |
-| in-band SQNDR of D1+D2, -3 dBFS, 2560 samples | 60.1 dB | 56.4 dB | 64.9 dB | ≥ 74 dB (missed) | extracted loop1, CI `sine` |
-| second harmonic, same runs | -60.3 dBc | -56.5 dBc | -66.3 dBc | | extracted loop1, CI `sine` |
-| in-band SQNDR of D1 alone, same runs | 36.5 dB | 27.5 dB | 29.1 dB | | extracted loop1, CI `sine` |
-| in-band SQNDR of D1+D2 with the schematic loop1, before the layout | 88.5 dB | 78.1 dB | 90.7 dB | ≥ 74 dB | schematic, sine bench on 095f730 with the loop-2 scaling of 13ddf66, XMPq2 at 9.5 um (`doc/notes/modulator.md`) |
+| in-band SQNDR of D1+D2, -3 dBFS, 2560 samples | 84.4 dB | 76.8 dB | 81.6 dB | ≥ 74 dB | extracted loop1, CI `sine` |
+| second harmonic, same runs | -88.7 dBc | -77.3 dBc | -92.1 dBc | | extracted loop1, CI `sine` |
+| third harmonic, same runs | -86.4 dBc | -86.2 dBc | -82.0 dBc | | extracted loop1, CI `sine` |
+| in-band SQNDR of D1 alone, same runs | 31.8 dB | 27.8 dB | 23.9 dB | | extracted loop1, CI `sine` |
 | power, running | 197.4 uW | 180.5 uW | 212.2 uW | ≤ 300 uW at tt | extracted loop1, CI `sine` |
-| peak of U1 and U2 in the sine | 0.52 V, 0.30 V | 0.47 V, 0.28 V | 0.59 V, 0.39 V | 0.6 V, 0.45 V (stretch) | extracted loop1, CI `sine` |
+| peak of U1 and U2 in the sine | 0.51 V, 0.30 V | 0.48 V, 0.28 V | 0.56 V, 0.41 V | 0.6 V, 0.45 V (stretch) | extracted loop1, CI `sine` |
 | running sum of B - A in dem | 2 | 2 | 2 | ≤ 2 (own row) | extracted loop1, CI `sine` |
 | offset at zero input | 0.00% of full scale | 0.00% | 0.00% | ±0.5% | extracted loop1, CI `dc_transfer` |
-| nonlinearity at ±0.25 of full scale | 0.095% of full scale | 0.044% | 0.059% | ≤ 0.3% | extracted loop1, CI `dc_transfer` |
-| gain error | 0.23% | -6.38% | 10.60% | | extracted loop1, CI `dc_transfer` |
-| offset over 12 mismatch samples | -0.04% to +0.29% of full scale | | | ±1.5% | extracted loop1, CI `dc_zero` |
-| first integrator, differential phase margin | 67.0° | 75.2° | 60.4° | ≥ 50° | extracted loop1, CI `stb_loop1` and loop1 |
-| first op-amp, common-mode phase margin | 66.9° | 72.1° | 61.7° | ≥ 50° | extracted loop1, CI `stb_loop1` |
-| common-mode input at 8 kHz against the differential U1 it gives | 65.1 dB | 65.9 dB | 64.2 dB | ≥ 60 dB (own row) | extracted loop1, loop1 `cm_loop1` |
+| nonlinearity at ±0.25 of full scale | 0.0051% of full scale | 0.0097% | 0.0039% | ≤ 0.3% | extracted loop1, CI `dc_transfer` |
+| gain error | +0.60% | -6.24% | +10.92% | | extracted loop1, CI `dc_transfer` |
+| offset over 12 mismatch samples | -0.19% to +0.15% of full scale | | | ±1.5% | extracted loop1, CI `dc_zero` |
+| model against transistors, largest difference of the five DC means | 0.051% of full scale | 0.128% | 0.026% | ≤ 0.5% | model and extracted loop1, CI `dc_transfer` |
+| model, peak SNDR in 8 kHz over input level | 80.3 dB at -3 dBFS | 80.6 dB at -2 dBFS | 79.6 dB at -2 dBFS | ≥ 74 dB | model, CI `model` |
+| model, SFDR at -3 dBFS | 93.6 dBc | 78.2 dBc | 88.8 dBc | ≥ 82 dBc (stretch, missed at slow_cold) | model, CI `model` |
+| model, dynamic range | 81.8 dB | 82.0 dB | 81.8 dB | ≥ 80 dB (stretch) | model, CI `model` |
+| model, largest loop-2 pole magnitude | 0.708 | 0.758 | 0.627 | ≤ 0.8 (the model stops above) | model, CI `model` |
+| first integrator, differential phase margin | 70.1° | 78.4° | 63.4° | ≥ 50° | extracted loop1, CI `stb_loop1` and loop1 |
+| first op-amp, common-mode phase margin | 69.2° | 74.0° | 64.8° | ≥ 50° | extracted loop1, CI `stb_loop1` |
+| common-mode input at 8 kHz against the differential U1 it gives | 66.7 dB | 67.5 dB | 65.8 dB | ≥ 60 dB (own row) | extracted loop1, loop1 `cm_loop1` |
+| charge of a +1 against a -1 DAC pulse | 0.057% | 0.042% | 0.079% | ≤ 0.2% (own row) | extracted loop1, loop1 `pulse_loop1` |
 | second integrator, differential phase margin | 96.0° | 97.9° | 95.3° | ≥ 50° | schematic, CI `stb_loop2` |
 | second OTA, common-mode phase margin | 83.3° | 85.8° | 80.9° | ≥ 50° | schematic, CI `stb_loop2` |
-| start-up from zero, clock held, bias and common-mode nodes within 5% | 13.7 us | 13.7 us | 16.1 us | ≤ 20 us | extracted loop1, CI `startup` |
-| nodes ending away from their intended level, clock held | 0 | 0 | 0 | 0 | extracted loop1, CI `startup` |
-| start-up from zero with the clock running | 13.7 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | extracted loop1, CI `startup_clocked` |
+| start-up from zero, clock held, bias-block outputs and integrator common modes within 5% (loop 2's DAC bias lines settle later) | 13.7 us | 13.7 us | 16.1 us | ≤ 20 us | extracted loop1, CI `startup` |
+| the same with the clock running | 13.7 us | 13.7 us | 16.1 us | ≤ 20 us (own row) | extracted loop1, CI `startup_clocked` |
+| watched nodes ending away from their intended level, clock held and running | 0 | 0 | 0 | 0 | extracted loop1, CI `startup` and `startup_clocked` |
 | input-referred noise, 1 Hz to 8 kHz, worst of codes +2 and 0 | 25.3 uVrms | 24.7 uVrms | 26.0 uVrms | ≤ 40 uVrms | extracted loop1, .noise estimate, CI `noise` |
 | share of the DAC bias lines in that noise | 14.2 uVrms | 14.9 uVrms | 13.1 uVrms | budget 9 uVrms | extracted loop1, .noise estimate, CI `noise` |
 | cell A against cell B current, mean ± 3 sigma of 12 samples | -0.38% to +0.34% | | | ±1% | schematic, CI `dac_match` |
 | DAC turn-on against turn-off, from charge | 20 ps | 38 ps | 64 ps | ≤ 100 ps | schematic, CI `dac_match` |
-| dem against its reference model, RTL and gates | 0 failures | | | 0 | Icarus, CI `logic` |
-| unknown outputs after reset | 0 | | | 0 | Icarus, CI `logic` |
 | clocks to recover after 100 clocks at 1.2 times full scale | 0 | 0 (no overload reached) | 11 | ≤ 20 (own row) | extracted loop1, CI `overload` |
-| clocks to track after full scale applied through reset | 10 | 8 | 19 | ≤ 20 (own row) | extracted loop1, CI `reset_recovery` |
-| the same at ff, 85 C, bcs passives and 1.08 V | | | 29 | ≤ 20 (own row, missed) | extracted loop1, CI `reset_recovery` |
+| clocks to track after full scale applied through reset | 10 | 0 | 20 | ≤ 20 (own row) | extracted loop1, CI `reset_recovery` |
+| the same at ff, 85 C, bcs passives and 1.08 V | | | 24 | ≤ 20 (own row, missed) | extracted loop1, CI `reset_recovery` |
 
-With the drawn core the sine misses its 74 dB at every corner. The second harmonic sets it,
-and the DC points part by 0.9% between positive and negative inputs, so an asymmetry
-between the legs of the drawn core gives even-order distortion. Its source in the layout is
-not yet found, and both function rows stand on `signoff/pending`. The crossed corners
-(`doc/notes/corners.md`) leave every block working, and miss only recovery from reset at
-ff, 85 C and 1.08 V.
+The output logic (dem and smash_out) was checked in the same run:
 
-The drawn core is 201 um by 342 um (68,636 um2, 0.069 mm2, against a plan of 0.1 mm2),
-with no DRC violation in the kit's KLayout deck, an LVS match of 137 devices and 16 ports,
-and 2.4 pF of extracted wiring (loop1, `doc/notes/layout.md`).
+| figure | value | limit | source |
+| --- | --- | --- | --- |
+| failures against the reference models, RTL and gates | 0 | 0 | Icarus, CI `logic` |
+| unknown outputs after reset | 0 | 0 | Icarus, CI `logic` |
+| setup slack, routed, slow and fast Liberty with a 5% derate | 144.9 ns, 145.7 ns | ≥ 0 | OpenROAD, CI `flow` |
+| hold slack, same corners | 0.319 ns, 0.091 ns | ≥ 0 | OpenROAD, CI `flow` |
+| router violations | 0 | 0 | OpenROAD, CI `flow` |
+
+The run ended `SIGNOFF OPEN` for `signoff/smash.toml`. Every row was met except recovery
+from reset at ff, 85 C, bcs passives and 1.08 V, which stands on `signoff/pending` with the
+parts not built yet, and the stretch row of the model's SFDR at slow_cold, which gates
+nothing. `signoff/loop1.toml` ended `SIGNOFF PASS`. The sine meets 74 dB at every corner,
+with the least margin at slow_cold, where the second harmonic sets it. The crossed corners
+(`doc/notes/corners.md`) ran on the first drawn core and are not yet repeated on the
+present one.
+
+The drawn core covers 70,255 um2 (0.070 mm2, against a plan of 0.1 mm2), with no DRC
+violation in the kit's KLayout deck, an LVS match of 137 devices and 16 ports, and 2.3 pF
+of extracted wiring (loop1, `doc/notes/layout.md`).
 
 ![loop1 layout](doc/plots/loop1_layout.png)
 
-A whole-modulator clock with the extracted core costs about 2.0 s of CPU while eight runs
-share the machine, so the sign-off run takes about 105 minutes on 8 cores, against a budget
-of 75 (`doc/runtime.rst`). Block figures that no row judges, such as the op-amp gain and
-the quantizer thresholds, are in `doc/notes/`.
+Block figures that no row judges, such as the op-amp gain and the quantizer thresholds, are
+in `doc/notes/`.
 
 ## Ports
 
@@ -106,7 +121,7 @@ co-simulated logic into `build/dem/dem.vvp` and draw the first integrator into
 
 | command | what it does |
 | --- | --- |
-| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. It takes about 90 minutes (the tt sine of the CI run of 215e985, beside seven other runs); `CORNER=slow_cold` or `fast_hot` runs another corner |
+| `make sine` | main job: one continuous transient of the -3 dBFS sine at typical (30 clocks of reset, 42 of settling, 2560 samples), SQNDR of D1+D2 and of D1 alone in 8 kHz, spectrum in `doc/plots/spectrum_tt.png`. The tt sine of the CI run of f3ec8da took 39.5 minutes beside seven other runs on the 8-core AMD EPYC host, and slower hosts take more than twice as long; `CORNER=slow_cold` or `fast_hot` runs another corner |
 | `make test` | pytest of the measurement code, then `signoff run signoff/smash.toml` and `signoff run signoff/loop1.toml` |
 
 `make dc-transfer`, `make dc-zero`, `make overload`, `make reset-recovery` and
