@@ -120,8 +120,8 @@ built, and the item is on ``signoff/pending``.
      - high
      - Bring the cost of a clock to 1 s or less from its measured profile. Not reached
        with the sign-off settings, which are the only ones with no stop: the clock costs
-       1.4 s to 1.5 s while eight runs share the cores on the host of those runs (see D2),
-       and 0.9 s on the AMD EPYC host of the CI run of f3ec8da.
+       1.4 s to 1.5 s while eight runs share the cores on the host of those runs (see D2,
+       and ``doc/runtime.rst`` for the other hosts).
      - ``doc/runtime.rst``: the cost per clock, its profile and the time of a clean CI run.
    * - C4
      - If the co-simulation fails to load, every code stays at zero and the DC rows read a
