@@ -66,6 +66,13 @@ The circuit of that commit is the one of 36dd667, whose landing CI took 101.9 mi
 of the architecture took 42 minutes 52 seconds on an AMD EPYC host. The timepoints and
 iterations of a clock are the figures to compare between hosts.
 
+``.ci/run`` on a fresh clone of commit ae1905a (the circuit of f3ec8da, with documents
+changed) with an empty HOME, alone on the same kind of host (AMD EPYC, ``lscpu``: family 25,
+model 1, under KVM), took 39 minutes 20 seconds (2360 s: 2139 s for the rows of
+``signoff/smash.toml``, 162 s for its four planted faults). Its report gives the same
+worst-corner figures as the run of f3ec8da. No transient stopped and no run logged a
+co-simulation time reversal. The two runs differ by 17% on one kind of host.
+
 Cost of the present circuit
 ---------------------------
 
