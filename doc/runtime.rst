@@ -73,6 +73,13 @@ model 1, under KVM), took 39 minutes 20 seconds (2360 s: 2139 s for the rows of
 worst-corner figures as the run of f3ec8da. No transient stopped and no run logged a
 co-simulation time reversal. The two runs differ by 17% on one kind of host.
 
+``.ci/run`` on a fresh clone of commit 7ea59ee (the same circuit, with the pending list's
+wording changed) with an empty HOME, alone on the same kind of host (AMD EPYC, ``lscpu``:
+family 25, model 1, under KVM), took 45 minutes 1 second (2701 s: 2435 s for the rows of
+``signoff/smash.toml``, 191 s for its four planted faults). Its report gives the same
+worst-corner figures as the run of f3ec8da. No transient stopped and no run logged a
+co-simulation time reversal.
+
 Cost of the present circuit
 ---------------------------
 
